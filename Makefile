@@ -1,0 +1,56 @@
+# =============================================================================
+# Makefile   Simulation, sign-off and tests of the phedgecount slice
+# =============================================================================
+
+SIGNOFF ?= signoff
+CONFIG  := signoff/phedgecount.toml
+CORNERS := tt slow_hot slow_cold fast_cold
+
+include mk/logic.mk
+
+.PHONY: sim-typ corners mc-core test signoff layout model-check logic pnr datasheet
+
+# =============================================================================
+# Simulation
+# =============================================================================
+
+sim-typ: cosim
+	$(SIGNOFF) sim $(CONFIG) ramp --corner tt
+
+# Every corner is run and logged before the target fails on a missed row.
+corners: cosim
+	@mkdir -p build
+	@for corner in $(CORNERS); do \
+	    for bench in ramp tune; do \
+	        echo "== $$bench at $$corner"; \
+	        $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner; \
+	    done; \
+	done 2>&1 | tee build/corners.log; \
+	! grep -q "missed\|not measured" build/corners.log
+
+mc-core: cosim
+	$(SIGNOFF) sim $(CONFIG) mc --samples 20
+
+# =============================================================================
+# Sign-off and tests
+# =============================================================================
+
+# Each configuration in signoff/, whole; the open items are printed after.
+signoff: cosim
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    $(SIGNOFF) run $$config || exit 1; \
+	done
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: test-measure test-logic signoff
+
+logic: test-logic
+
+# =============================================================================
+# Not built yet
+# =============================================================================
+
+layout model-check pnr datasheet:
+	@echo "make $@: not built yet (see signoff/pending)"
+	@false

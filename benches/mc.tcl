@@ -1,0 +1,73 @@
+# =============================================================================
+# mc.tcl   Coarse-fine decision errors of one mismatch sample
+# =============================================================================
+
+source [file join [file dirname [info script]] slice_codes.tcl]
+
+set vdd $env(SIGNOFF_VDD)
+set table [measure::read_table [file join $env(SIGNOFF_DIR) mc_wave]]
+set times [measure::column $table time]
+if {![slice_ring_ok $table 6e-9 [lindex $times end] 30]} {
+    puts "ring out of fundamental order or stopped: no figure"
+    exit 0
+}
+
+# instants at the phase-0 amplifier's clock pin
+set pin [measure::crossings $times [measure::column $table v(xs.xbank.clk0)] [expr {$vdd / 2.0}] rise]
+if {[llength $pin] != 23} {
+    puts "[llength $pin] clock edges at the amplifier, 23 expected: no figure"
+    exit 0
+}
+foreach ta [lrange $pin 3 18] tb [lrange $pin 4 19] {
+    if {$tb - $ta < 2e-9} {
+        puts "instants [format %.3f [expr {$ta * 1e9}]] and [format %.3f [expr {$tb * 1e9}]] ns closer than 2 ns: no figure"
+        exit 0
+    }
+}
+
+# readout: the code of period m is s(m-2) - s(m-3), so s(4)..s(19) follow
+# from periods 6..21 relative to s(3), the last sample before the scored ones
+set bits [lmap b {7 6 5 4 3 2 1 0} {measure::column $table v(c$b)}]
+set samples [measure::sample_codes $times [measure::column $table v(clk)] $vdd \
+                 $bits [measure::column $table v(valid)]]
+set readout {}
+set sum 0
+for {set m 6} {$m <= 21} {incr m} {
+    lassign [lindex $samples $m] t code valid
+    if {!$valid} {
+        puts "code of period $m not valid: no figure"
+        exit 0
+    }
+    set sum [expr {($sum + $code) % 256}]
+    lappend readout $sum
+}
+
+# reference: the ring's own phase at the same pins, relative to sample 3
+lassign [slice_phases $table] p n
+set phase [measure::ring_phase $times $p $n [lrange $pin 3 19]]
+set base [lindex $phase 0]
+set reference [lmap s [lrange $phase 1 end] {expr {($s - $base) % 256}}]
+
+# where each instant fell after its phase-0 edge, in periods
+set phase0 [measure::difference [lindex $p 0] [lindex $n 0]]
+set edges [measure::crossings $times $phase0 0.0 both]
+set falls [measure::crossings $times $phase0 0.0 fall]
+set period [expr {([lindex $falls end] - [lindex $falls 0]) / ([llength $falls] - 1)}]
+set after {}
+foreach t [lrange $pin 4 19] {
+    set previous {}
+    foreach e $edges {
+        if {$e <= $t} {
+            set previous $e
+        }
+    }
+    lappend after [format %.4f [expr {($t - $previous) / $period}]]
+}
+puts "after edge, periods: $after"
+puts "readout   $readout"
+puts "reference $reference"
+
+set result [measure::decision_errors $readout $reference]
+puts "decision_errors = [dict get $result errors]"
+puts [format "margin_ps = %.1f" [expr {[dict get $result margin] * $period / 16.0 * 1e12}]]
+puts [format "f_vco_ghz = %.4f" [expr {1e-9 / $period}]]

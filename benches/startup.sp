@@ -1,0 +1,100 @@
+* startup bench: ring start-up from a symmetric power-up, and restart after an input excursion
+.include spice/ring8.sp
+
+* supply ramp, 0 to vdd in 5 ns
+* The DC value is the full supply, so that .noise sees the powered ring.
+.param tramp=5n
+vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+
+* input: 0.8 V, then an excursion to vdd and back
+.param texc=70n thold=10n tedge=2n
+vsrc src 0 dc 0.8 pwl(0 0.8 {texc} 0.8 {texc+tedge} {vdd} {texc+tedge+thold} {vdd} {texc+2*tedge+thold} 0.8)
+
+* one copy: source resistance, network, ring, loads and noise currents
+.subckt start_copy src vdd p0 n0 vtune
+rsrc src vin 500
+* ring and tuning network
+xtune vin vtune 0 tune_net
+xring p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vdd vtune ring8
+
+* next-stage loads: the sense amplifier input device on every phase and
+* the counter buffer input gate on phase 0, as in the slice
+xlp0 0 p0 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
+xln0 0 n0 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
+xlp1 0 p1 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
+xln1 0 n1 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
+xlp2 0 p2 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
+xln2 0 n2 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
+xlp3 0 p3 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
+xln3 0 n3 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
+xlp4 0 p4 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
+xln4 0 n4 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
+xlp5 0 p5 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
+xln5 0 n5 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
+xlp6 0 p6 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
+xln6 0 n6 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
+xlp7 0 p7 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
+xln7 0 n7 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
+xlb0 0 p0 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xlb1 0 n0 0 0 sg13_lv_nmos w=0.5u l=0.13u
+
+* device noise stand-in
+* Devices are silent in transient, so seeded Gaussian currents are injected
+* on every phase node. sigma is set from .noise of this circuit at its
+* symmetric operating point (white density at 1 GHz over the 100 GHz that a
+* 5 ps update carries).
+inp0 0 p0 dc 0 trrandom(2 {tnoise} 0 {sigma} 0)
+inn0 0 n0 dc 0 trrandom(2 {tnoise} 0 {sigma} 0)
+inp1 0 p1 dc 0 trrandom(2 {tnoise} 0 {sigma} 0)
+inn1 0 n1 dc 0 trrandom(2 {tnoise} 0 {sigma} 0)
+inp2 0 p2 dc 0 trrandom(2 {tnoise} 0 {sigma} 0)
+inn2 0 n2 dc 0 trrandom(2 {tnoise} 0 {sigma} 0)
+inp3 0 p3 dc 0 trrandom(2 {tnoise} 0 {sigma} 0)
+inn3 0 n3 dc 0 trrandom(2 {tnoise} 0 {sigma} 0)
+inp4 0 p4 dc 0 trrandom(2 {tnoise} 0 {sigma} 0)
+inn4 0 n4 dc 0 trrandom(2 {tnoise} 0 {sigma} 0)
+inp5 0 p5 dc 0 trrandom(2 {tnoise} 0 {sigma} 0)
+inn5 0 n5 dc 0 trrandom(2 {tnoise} 0 {sigma} 0)
+inp6 0 p6 dc 0 trrandom(2 {tnoise} 0 {sigma} 0)
+inn6 0 n6 dc 0 trrandom(2 {tnoise} 0 {sigma} 0)
+inp7 0 p7 dc 0 trrandom(2 {tnoise} 0 {sigma} 0)
+inn7 0 n7 dc 0 trrandom(2 {tnoise} 0 {sigma} 0)
+
+
+.ends start_copy
+
+.param sigma=0 tnoise=5p
+
+* three copies, each with its own noise draws
+xa src vdd a_p0 a_n0 a_vtune start_copy
+xb src vdd b_p0 b_n0 b_vtune start_copy
+xc src vdd c_p0 c_n0 c_vtune start_copy
+
+* injection point for the noise sizing
+inoise 0 a_p0 dc 0 ac 1
+
+.options method=gear reltol=1e-4
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=6
+
+* noise sizing at the powered, symmetric operating point
+noise v(a_p0) inoise dec 20 1e8 1e10
+let density = noise1.inoise_spectrum[20]
+let level = density*sqrt(1/(2*5e-12))
+echo "noise_density_pa_rthz = $&density"
+alterparam sigma = $&level
+echo "noise_sigma_a = $&level"
+
+* power-up from a discharged circuit, then the excursion
+reset
+save v(vdd) v(src) v(a_p0) v(a_n0) v(xa.p1) v(xa.p2) v(xa.p3) v(xa.p4) v(xa.p5) v(xa.p6) v(xa.p7) v(xa.n1) v(xa.n2) v(xa.n3) v(xa.n4) v(xa.n5) v(xa.n6) v(xa.n7) v(a_vtune) v(b_p0) v(b_n0) v(xb.p1) v(xb.p2) v(xb.p3) v(xb.p4) v(xb.p5) v(xb.p6) v(xb.p7) v(xb.n1) v(xb.n2) v(xb.n3) v(xb.n4) v(xb.n5) v(xb.n6) v(xb.n7) v(b_vtune) v(c_p0) v(c_n0) v(xc.p1) v(xc.p2) v(xc.p3) v(xc.p4) v(xc.p5) v(xc.p6) v(xc.p7) v(xc.n1) v(xc.n2) v(xc.n3) v(xc.n4) v(xc.n5) v(xc.n6) v(xc.n7) v(c_vtune)
+tran 10p 160n 0 uic
+linearize
+wrdata startup_a v(vdd) v(src) v(a_p0) v(a_n0) v(xa.p1) v(xa.p2) v(xa.p3) v(xa.p4) v(xa.p5) v(xa.p6) v(xa.p7) v(xa.n1) v(xa.n2) v(xa.n3) v(xa.n4) v(xa.n5) v(xa.n6) v(xa.n7) v(a_vtune)
+wrdata startup_b v(vdd) v(src) v(b_p0) v(b_n0) v(xb.p1) v(xb.p2) v(xb.p3) v(xb.p4) v(xb.p5) v(xb.p6) v(xb.p7) v(xb.n1) v(xb.n2) v(xb.n3) v(xb.n4) v(xb.n5) v(xb.n6) v(xb.n7) v(b_vtune)
+wrdata startup_c v(vdd) v(src) v(c_p0) v(c_n0) v(xc.p1) v(xc.p2) v(xc.p3) v(xc.p4) v(xc.p5) v(xc.p6) v(xc.p7) v(xc.n1) v(xc.n2) v(xc.n3) v(xc.n4) v(xc.n5) v(xc.n6) v(xc.n7) v(c_vtune)
+.endc
+.end

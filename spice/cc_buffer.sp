@@ -1,0 +1,27 @@
+* =============================================================================
+* cc_buffer.sp   Coarse counter buffer, NMOS inputs with cross-coupled PMOS
+* =============================================================================
+* The output that falls leads the one that rises, so both outputs are low for
+* a moment at every edge and the two bit-1 latches are never transparent
+* together.
+*
+* Each input also drives a small source follower onto the output that must
+* rise. It lifts that output toward the input level while the other output is
+* still falling, which starts the cross-coupled PMOS early. Each ring phase
+* sees 1.0u of NMOS gate in all.
+
+.subckt cc_buffer inp inn outp outn vdd vss
+
+* input pair
+xn1 outn inp vss  vss sg13_lv_nmos w=0.85u l=0.13u  $ with xf2, 1.0u of gate on each ring phase
+xn2 outp inn vss  vss sg13_lv_nmos w=0.85u l=0.13u  $ as xn1
+
+* source followers
+xf1 vdd  inp outp vss sg13_lv_nmos w=0.15u l=0.13u  $ minimum, a wider follower takes gate from xn1
+xf2 vdd  inn outn vss sg13_lv_nmos w=0.15u l=0.13u  $ as xf1
+
+* cross-coupled load
+xp1 outn outp vdd vdd sg13_lv_pmos w=0.8u  l=0.13u  $ weak enough for the input pair to win, strong enough to drive bit 1
+xp2 outp outn vdd vdd sg13_lv_pmos w=0.8u  l=0.13u  $ as xp1
+
+.ends cc_buffer

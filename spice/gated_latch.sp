@@ -1,0 +1,49 @@
+* =============================================================================
+* gated_latch.sp   Gated NAND latch, transparent while en is high
+* =============================================================================
+* Both input gates take d, the reset gate through a local inverter, so setb
+* and resetb are never low together. A source latch with both outputs high at
+* power-up therefore can't hold this one in the same state.
+*
+* Each output also has a pull-down stack on en and the data, which starts the
+* falling output one gate after en instead of three. The holding PMOS of the
+* output gates is kept small so that these stacks win at once.
+*
+* The holding PMOS of q is three times that of qb on purpose. Every NAND output rises
+* with the supply at power-up, and a balanced latch settles near its
+* metastable point, which lies below threshold at slow_cold and takes periods
+* to resolve. The imbalance makes the latch come up with q high.
+
+.subckt gated_latch d db en q qb vdd vss
+
+* local complement of d
+xin  dn     d      vss vss sg13_lv_nmos w=0.15u l=0.13u  $ minimum, off the critical path
+xip  dn     d      vdd vdd sg13_lv_pmos w=0.15u l=0.13u  $ minimum
+
+* input gates, setb = nand(d, en) and resetb = nand(dn, en)
+xps1 setb   en     vdd vdd sg13_lv_pmos w=0.15u l=0.13u  $ minimum, restores setb after en falls
+xps2 setb   d      vdd vdd sg13_lv_pmos w=0.15u l=0.13u  $ minimum
+xns1 setb   en     ns  vss sg13_lv_nmos w=0.65u l=0.13u  $ speed against the buffer's load
+xns2 ns     d      vss vss sg13_lv_nmos w=0.65u l=0.13u  $ matches xns1
+xpr1 resetb en     vdd vdd sg13_lv_pmos w=0.15u l=0.13u  $ mirror of xps1
+xpr2 resetb dn     vdd vdd sg13_lv_pmos w=0.15u l=0.13u  $ mirror of xps2
+xnr1 resetb en     nr  vss sg13_lv_nmos w=0.65u l=0.13u  $ mirror of xns1
+xnr2 nr     dn     vss vss sg13_lv_nmos w=0.65u l=0.13u  $ mirror of xns2
+
+* output gates, q = nand(setb, qb) and qb = nand(resetb, q)
+xpq1 q      setb   vdd vdd sg13_lv_pmos w=2.4u  l=0.13u  $ rising output, drives the sense amplifier and route
+xpq2 q      qb     vdd vdd sg13_lv_pmos w=0.45u l=0.13u  $ three times xpb2 for a defined power-up state
+xnq1 q      qb     nq  vss sg13_lv_nmos w=0.35u l=0.13u  $ holds q low, the stack below does the switching
+xnq2 nq     setb   vss vss sg13_lv_nmos w=0.35u l=0.13u  $ matches xnq1
+xpb1 qb     resetb vdd vdd sg13_lv_pmos w=2.4u  l=0.13u  $ mirror of xpq1
+xpb2 qb     q      vdd vdd sg13_lv_pmos w=0.15u l=0.13u  $ minimum, only holds qb
+xnb1 qb     q      nb  vss sg13_lv_nmos w=0.35u l=0.13u  $ mirror of xnq1
+xnb2 nb     resetb vss vss sg13_lv_nmos w=0.35u l=0.13u  $ mirror of xnq2
+
+* pull-down stacks, q falls on en with db high and qb on en with d high
+xdq1 q      en     dq  vss sg13_lv_nmos w=0.95u l=0.13u  $ falling output, sized against the buffer's load
+xdq2 dq     db     vss vss sg13_lv_nmos w=0.95u l=0.13u  $ matches xdq1
+xdb1 qb     en     dqb vss sg13_lv_nmos w=0.95u l=0.13u  $ mirror of xdq1
+xdb2 dqb    d      vss vss sg13_lv_nmos w=0.95u l=0.13u  $ mirror of xdq2
+
+.ends gated_latch

@@ -1,0 +1,74 @@
+# phedgecount
+
+phedgecount is one slice of a coarse-fine VCO-ADC on IHP SG13G2 (sg13_lv
+devices, 1.2 V), for the current sensing of a motor drive: 2 MHz of
+bandwidth sampled at 125 MS/s. The input sets the bottom rail of an
+eight-stage feed-forward ring through a resistive network. Sixteen StrongARM
+sense amplifiers sample the eight differential ring phases and the eight bits
+of a double connected 4-bit coarse counter of gated NAND latches, which hides
+the counter's asynchrony from the fine phases. The readout logic forms
+s = 16C + F and outputs d(k) = s(k) - s(k-1) modulo 256. Two slices driven
+pseudo-differentially make the converter.
+
+```
+ vin --500R--+                          +--> sense bank (8 phases) ----------+
+             |  tune_net       ring8    |                                   |
+             +--[Rconn]--vtune--[8 x delay_cell]--phase 0--> cc_buffer      v
+                          |                              |   counter4      readout.sv
+                        [Rgnd]                           |   (A rises,     (decode, mux chain,
+                          |                              |    B falls)     16C+F, difference)
+                         vss                             +--> sense bank (8 counter bits) --^
+ clk --> clock_driver --> 16 x sense_amp
+```
+
+## Results
+
+The table below gives each row of the specification with its worst figure
+over its corners, from the `signoff run signoff/phedgecount.toml` of
+2026-12-21 on the schematic (no block is drawn yet). Rows marked open stand
+in signoff/pending with their reason.
+
+RESULTS_TABLE
+
+The datasheet draft (doc/datasheet.rst) has the frequency plan, every figure
+by corner and the porting notes. The design review table is in
+doc/design_review.rst and the design failures met so far in
+doc/failures.rst.
+
+## Set-up
+
+Two commands do all the set-up from a clean clone. The first simulates the
+whole slice on transistors with a full-scale ramp at the typical corner; the
+second runs the tests and the whole sign-off.
+
+    make sim-typ
+    make test
+
+The project needs ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, Icarus
+Verilog 13 with its ngspice co-simulation library, Tcl 8.6, GNU make and
+`signoff`, the sign-off command of this workplace. The last line that
+`signoff run` prints is its verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failing item stands in signoff/pending, which
+`make test` prints after the run.
+
+## Layout of the repository
+
+| Folder     | Content |
+|------------|---------|
+| spice/     | one SPICE subcircuit a block |
+| rtl/       | readout logic and its co-simulation wrapper |
+| benches/   | ngspice benches and their Tcl measurements |
+| signoff/   | sign-off configuration, the locked limits and the open items |
+| tests/     | tests of the measurement code and the readout, planted faults |
+| doc/       | datasheet draft, design review, failures, figures |
+
+## Make targets
+
+| Target        | Does |
+|---------------|------|
+| sim-typ       | ramp bench at tt |
+| corners       | ramp and tune benches at every corner |
+| mc-core       | mismatch runs of the coarse counter decisions |
+| test          | measurement tests, readout testbench, then `signoff run` |
+| logic         | readout testbench in Icarus |
+| layout, model-check, pnr, datasheet | not built yet |

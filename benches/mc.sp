@@ -11,10 +11,11 @@ rsrc src vin 500
 
 * sampling clock, 100 ps edges through 50 ohm
 * e0 resets the readout, e1 to e3 take ordinary samples, e4 to e19 are the
-* sixteen scored instants and e20 to e22 flush the readout. Both passes share
+* sixteen scored instants and e20 to e22 flush the readout. All passes share
 * e0 to e3. The first pass goes on clocking on a regular grid at the rate of
-* the second, so that the amplifiers' loading and kickback slow the ring
-* alike; the second sets e4 to e22 from the first pass's phase-0 edges.
+* the others and places the instants from its phase-0 edges; the second
+* samples there and moves each instant to its own edge, and the third is
+* scored.
 .param e0=2n e1=5.3n e2=8.6n e3=11.9n e4=15.2n
 .param e5=18.5n e6=21.8n e7=25.1n e8=28.4n e9=31.7n
 .param e10=35n e11=38.3n e12=41.6n e13=44.9n e14=48.2n
@@ -51,7 +52,7 @@ crst rst_n 0 5f
 * slice and readout
 xs vin clk f0 f1 f2 f3 f4 f5 f6 f7 ca1 ca2 ca3 ca4 cb1 cb2 cb3 cb4 vdd 0 slice
 * The co-simulated readout cannot be restarted after a transient, so it is
-* left out of the first pass.
+* left out of the first two passes.
 .param pass=1
 .if (pass == 2)
 .model to_logic  adc_bridge (in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1e-12 fall_delay=1e-12)
@@ -77,7 +78,7 @@ set wr_vecnames
 option numdgt=7
 
 * pass 1: clock delay, period and phase-0 edges of this mismatch sample
-save v(clk) v(half) v(valid) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(xs.xbank.clk0) v(xs.p0) v(xs.p1) v(xs.p2) v(xs.p3) v(xs.p4) v(xs.p5) v(xs.p6) v(xs.p7) v(xs.n0) v(xs.n1) v(xs.n2) v(xs.n3) v(xs.n4) v(xs.n5) v(xs.n6) v(xs.n7)
+save v(clk) v(half) v(valid) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(xs.xbank.clk0) v(xs.qa1) v(xs.qab1) v(xs.qb1) v(xs.qbb1) v(xs.p0) v(xs.p1) v(xs.p2) v(xs.p3) v(xs.p4) v(xs.p5) v(xs.p6) v(xs.p7) v(xs.n0) v(xs.n1) v(xs.n2) v(xs.n3) v(xs.n4) v(xs.n5) v(xs.n6) v(xs.n7)
 tran 5p 40n 0 uic
 meas tran tclkin when v(clk)=v(half) rise=1
 meas tran tclkpin when v(xs.xbank.clk0)=v(half) rise=1
@@ -92,7 +93,7 @@ if tfall lt trise
 end
 echo "first_pass_period_ps = $&period"
 
-* pass 2 instants
+* pass 2 instants, from the first pass
 * Edge h is rising for even h (trise + h/2 periods) and falling for odd h.
 * The source edge reaches half swing 50 ps after its start, and the pin
 * tdelay later.
@@ -106,7 +107,7 @@ if 1.5*period - skew lt 2.05n
 end
 let h = 0
 let th = trise
-while th lt 11.9n + 2n + tdelay
+while th lt 11.9n + 2.1n + tdelay
   let h = h + 1
   let th = trise + floor(h/2)*period + (h % 2)*(tfall - trise)
 end
@@ -127,11 +128,46 @@ alterparam e21 = $&f2
 alterparam e22 = $&f3
 let tend = last + 9.5n
 
-* pass 2
+* pass 2: the same instants, to see the ring with the amplifiers kicking it
+* at these phases; the kickback slows it by some tenths of a percent
+reset
+save v(clk) v(half) v(xs.xbank.clk0) v(xs.p0) v(xs.n0)
+tran 5p $&tend 0 uic
+meas tran tclkin when v(clk)=v(half) rise=1
+meas tran tclkpin when v(xs.xbank.clk0)=v(half) rise=1
+let tdelay = tclkpin - tclkin
+meas tran trise when v(xs.p0)=v(xs.n0) td=12.5n rise=1
+meas tran trend when v(xs.p0)=v(xs.n0) td=12.5n rise=17
+let period = (trend-trise)/16
+echo "second_pass_period_ps = $&period"
+
+* pass 3 instants, from the second pass's own edges
+* Each instant's edge is the first phase-0 crossing after a point a quarter
+* period before where the second pass sampled, which finds it for any drift
+* under a quarter period.
+foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let n = $i + 5
+  meas tran tpin when v(xs.xbank.clk0)=v(half) rise=$&n
+  let tfrom = tpin - period/4
+  meas tran tedge when v(xs.p0)=v(xs.n0) td=$&tfrom cross=1
+  let inst = tedge + floor($i/2)*0.0125*period - tdelay - 50p
+  let k = $i + 4
+  alterparam e$&k = $&inst
+  let last = inst
+end
+let f1 = last + 2.5n
+let f2 = last + 5n
+let f3 = last + 7.5n
+alterparam e20 = $&f1
+alterparam e21 = $&f2
+alterparam e22 = $&f3
+let tend = last + 9.5n
+
+* pass 3, with the readout
 alterparam pass = 2
 reset
-save v(clk) v(half) v(valid) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(xs.xbank.clk0) v(xs.p0) v(xs.p1) v(xs.p2) v(xs.p3) v(xs.p4) v(xs.p5) v(xs.p6) v(xs.p7) v(xs.n0) v(xs.n1) v(xs.n2) v(xs.n3) v(xs.n4) v(xs.n5) v(xs.n6) v(xs.n7)
+save v(clk) v(half) v(valid) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(xs.xbank.clk0) v(xs.qa1) v(xs.qab1) v(xs.qb1) v(xs.qbb1) v(xs.p0) v(xs.p1) v(xs.p2) v(xs.p3) v(xs.p4) v(xs.p5) v(xs.p6) v(xs.p7) v(xs.n0) v(xs.n1) v(xs.n2) v(xs.n3) v(xs.n4) v(xs.n5) v(xs.n6) v(xs.n7)
 tran 5p $&tend 0 uic
-wrdata mc_wave v(clk) v(half) v(valid) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(xs.xbank.clk0) v(xs.p0) v(xs.p1) v(xs.p2) v(xs.p3) v(xs.p4) v(xs.p5) v(xs.p6) v(xs.p7) v(xs.n0) v(xs.n1) v(xs.n2) v(xs.n3) v(xs.n4) v(xs.n5) v(xs.n6) v(xs.n7)
+wrdata mc_wave v(clk) v(half) v(valid) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(xs.xbank.clk0) v(xs.qa1) v(xs.qab1) v(xs.qb1) v(xs.qbb1) v(xs.p0) v(xs.p1) v(xs.p2) v(xs.p3) v(xs.p4) v(xs.p5) v(xs.p6) v(xs.p7) v(xs.n0) v(xs.n1) v(xs.n2) v(xs.n3) v(xs.n4) v(xs.n5) v(xs.n6) v(xs.n7)
 .endc
 .end

@@ -48,26 +48,41 @@ set phase [measure::ring_phase $times $p $n [lrange $pin 3 19]]
 set base [lindex $phase 0]
 set reference [lmap s [lrange $phase 1 end] {expr {($s - $base) % 256}}]
 
-# where each instant fell after its phase-0 edge, in periods
+# where each instant fell after its phase-0 edge, in periods, and how long
+# the counter that this edge toggles (A1 on a rising edge, B1 on a falling
+# one) still held its old level after the instant. That hold is the margin
+# of a sample whose amplifier still reads the old phase 0.
 set phase0 [measure::difference [lindex $p 0] [lindex $n 0]]
-set edges [measure::crossings $times $phase0 0.0 both]
+set rises [measure::crossings $times $phase0 0.0 rise]
 set falls [measure::crossings $times $phase0 0.0 fall]
 set period [expr {([lindex $falls end] - [lindex $falls 0]) / ([llength $falls] - 1)}]
+set bit_a [measure::difference [measure::column $table v(xs.qa1)] [measure::column $table v(xs.qab1)]]
+set bit_b [measure::difference [measure::column $table v(xs.qb1)] [measure::column $table v(xs.qbb1)]]
+set edges [lsort -real -index 0 [concat [lmap e $rises {list $e a}] [lmap e $falls {list $e b}]]]
 set after {}
+set holds {}
 foreach t [lrange $pin 4 19] {
     set previous {}
-    foreach e $edges {
-        if {$e <= $t} {
-            set previous $e
+    foreach edge $edges {
+        if {[lindex $edge 0] <= $t} {
+            set previous $edge
         }
     }
-    lappend after [format %.4f [expr {($t - $previous) / $period}]]
+    lassign $previous edge half
+    lappend after [format %.4f [expr {($t - $edge) / $period}]]
+    set leave [measure::leave_time $times [set bit_$half] $edge]
+    if {$leave eq {}} {
+        puts "counter $half did not toggle after the edge at [format %.3f [expr {$edge * 1e9}]] ns: no figure"
+        exit 0
+    }
+    lappend holds [expr {$leave - $t}]
 }
 puts "after edge, periods: $after"
+puts "hold after instant, ps: [lmap h $holds {format %.0f [expr {$h * 1e12}]}]"
 puts "readout   $readout"
 puts "reference $reference"
 
 set result [measure::decision_errors $readout $reference]
 puts "decision_errors = [dict get $result errors]"
-puts [format "margin_ps = %.1f" [expr {[dict get $result margin] * $period / 16.0 * 1e12}]]
+puts [format "margin_ps = %.1f" [expr {[measure::worst $holds min] * 1e12}]]
 puts [format "f_vco_ghz = %.4f" [expr {1e-9 / $period}]]

@@ -497,6 +497,30 @@ proc measure::settle_fraction {times edge_v bit_v bit_vb t0 t1 period} {
     worst $worst
 }
 
+# First instant after t0 at which the waveform has left 90% of the level it
+# held at t0, toward zero or beyond; empty where it never does.
+proc measure::leave_time {times values t0} {
+    Series leave_time $times $values
+    Window leave_time $times $t0 [lindex $times end]
+    set old [At $times $values $t0]
+    if {$old == 0} {
+        Fail leave_time "level at $t0 is zero, so no share of it can be left"
+    }
+    set edge [expr {0.9 * $old}]
+    set ta $t0
+    set va $old
+    for {set i [expr {[Index $times $t0] + 1}]} {$i < [llength $times]} {incr i} {
+        set tb [lindex $times $i]
+        set vb [lindex $values $i]
+        if {($old > 0 && $vb < $edge) || ($old < 0 && $vb > $edge)} {
+            return [expr {$ta + ($edge - $va) * ($tb - $ta) / ($vb - $va)}]
+        }
+        set ta $tb
+        set va $vb
+    }
+    return {}
+}
+
 # =============================================================================
 # Codes
 # =============================================================================

@@ -5,8 +5,10 @@
 source [file join [file dirname [info script]] slice_codes.tcl]
 
 set vdd    $env(SIGNOFF_VDD)
+# The amplifiers sample at the clock's half swing, 50 ps into each edge, so
+# the window closes 1 ns after the ramp to keep the sample at its end.
 set tstart 44e-9
-set tstop  [expr {$tstart + 512e-9}]
+set tstop  [expr {$tstart + 512e-9 + 1e-9}]
 
 set table [measure::read_table [file join $env(SIGNOFF_DIR) ramp_wave]]
 

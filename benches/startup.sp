@@ -18,7 +18,7 @@ xtune vin vtune 0 tune_net
 xring p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vdd vtune ring8
 
 * next-stage loads: the sense amplifier input device on every phase and
-* the counter buffer input gate on phase 0, as in the slice
+* a gate equal to the counter buffer input on phase 0, as in the slice
 xlp0 0 p0 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
 xln0 0 n0 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
 xlp1 0 p1 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
@@ -35,8 +35,8 @@ xlp6 0 p6 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
 xln6 0 n6 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
 xlp7 0 p7 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
 xln7 0 n7 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
-xlb0 0 p0 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xlb1 0 n0 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xlb0 0 p0 0 0 sg13_lv_nmos w=0.9u l=0.13u
+xlb1 0 n0 0 0 sg13_lv_nmos w=0.9u l=0.13u
 
 * device noise stand-in
 * Devices are silent in transient, so seeded Gaussian currents are injected

@@ -75,16 +75,23 @@ ring latch pair    NMOS 0.15 / 0.18 um, PMOS 0.3 / 0.18 um
 
 The load lines predict the operating points below, and the tune bench, with
 the whole slice as load and the clock running, measured the last two
-columns.
+columns (doc/figures/tuning.png, made by doc/figures/tuning.tcl from the
+tune bench's figures).
+
+.. image:: figures/tuning.png
 
 =========  =================  =================  =========  =========
 Corner     f(0 V), lines      f(0.8 V), lines    f(0 V)     f(0.8 V)
 =========  =================  =================  =========  =========
-slow_hot   0.738 GHz          0.350 GHz          0.749 GHz  0.356 GHz
-slow_cold  0.794 GHz          0.293 GHz          0.803 GHz  0.296 GHz
-fast_cold  1.585 GHz          1.070 GHz          1.608 GHz  1.081 GHz
-tt         -                  -                  1.124 GHz  0.651 GHz
+slow_hot   0.708 GHz          0.334 GHz          0.716 GHz  0.339 GHz
+slow_cold  0.760 GHz          0.280 GHz          0.768 GHz  0.281 GHz
+fast_cold  1.514 GHz          1.019 GHz          1.535 GHz  1.029 GHz
+tt         -                  -                  1.074 GHz  0.619 GHz
 =========  =================  =================  =========  =========
+
+The tune bench agrees with the lines within 1.4%. The lines' curves were
+taken with stand-ins for the amplifiers' input devices and the counter
+buffer, and without the kickback of clocked amplifiers.
 
 The network was first sized for the tuning range (Rconn 1.6 kohm with the
 source, Rgnd 1.0 kohm, 0.13 um ring devices), which gave 560 MHz at
@@ -93,9 +100,10 @@ with a 0.8 V input (doc/failures.rst, failure 1): a stopped ring sits at
 its symmetric DC point, which there lies below threshold for every device,
 and noise cannot start it within microseconds. A stopped ring at slow_cold
 must keep its rail near 0.28 V or below, which bounds the network gain at
-0.35. With that bound the tuning range at slow_hot is about 390 MHz, short
-of the 500 MHz row; the row stands open with this analysis (design review
-finding 11).
+0.35. With that bound the tuning range at slow_hot is 378 MHz, short of the
+500 MHz row; the row stands open with this analysis (design review finding
+11). The plan's budget of 200 MHz at 0.8 V is kept at every corner (281 MHz
+at slow_cold), and V_ring at 0.8 V stays at 0.78 V or more.
 
 4 Blocks
 --------
@@ -119,12 +127,72 @@ clock_driver   two inverters for sixteen clock pins              (bank)
 5 Results
 ---------
 
-RESULTS_BY_CORNER
+The figures below come from one `signoff run signoff/phedgecount.toml` of
+2026-12-21 (verdict SIGNOFF OPEN), on the schematic. The benches that no row
+runs at a corner were not run there by it; the CPU times of section 6 come
+from single `signoff sim` runs.
+
+The first table gives the whole-slice and ring figures by corner.
+
+======================  =======  ========  =========  =========  ==========
+Figure                  tt       slow_hot  slow_cold  fast_cold  Bench
+======================  =======  ========  =========  =========  ==========
+slips over the ramp     0        0         0          0          ramp
+first, last code        137, 80  92, 44    98, 36     196, 132   ramp
+f at -0.1 V (GHz)       1.129    0.762     0.830      1.595      tune
+f at 0 V (GHz)          1.074    0.716     0.768      1.535      tune
+f at 0.8 V (GHz)        0.619    0.339     0.281      1.029      tune
+tuning range (MHz)      455.1    377.5     486.8      506.0      tune
+ring voltage, 0.8 V in  0.892 V  0.782 V   0.788 V    0.990 V    tune
+start-up (ns)           1.50     3.72      31.2       0.40       startup
+restart (ns)            1.45     2.79      1.40       0.70       startup
+cycles out of order     0        0         0          0          startup
+======================  =======  ========  =========  =========  ==========
+
+At tt with 0.4 V input the ring runs at 0.851 GHz; the mean of sixteen codes
+is 108.94 against 108.88 expected (code error 0.054), and the slice draws
+0.489 mW from vdd (dc bench). The startup bench's noise currents, sized from
+.noise at the symmetric operating point, have a standard deviation of 0.86,
+0.34, 0.045 and 2.1 uA at tt, slow_hot, slow_cold and fast_cold over a 5 ps
+update; this is an estimate, since devices are silent in transient.
+
+The counter figures at the slow corners, with a 0 V input, are listed below.
+
+=============================  ==============  ==============  =======
+Figure                         slow_hot        slow_cold       Bench
+=============================  ==============  ==============  =======
+ring frequency                 0.717 GHz       0.769 GHz       settle
+bit-1 settling, A1 / B1 (T)    0.260 / 0.286   0.272 / 0.296   settle
+decision errors, 20 x 16       0               0               mc
+instants after their edge (T)  0 to 0.091      0 to 0.090      mc
+least hold after an instant    68.6 ps         75.6 ps         mc
+=============================  ==============  ==============  =======
+
+The hold is the time from a scored instant until the counter that its edge
+toggles leaves 90% of its old level, the margin of a sample whose amplifier
+still reads the old phase 0.
 
 6 CPU time
 ----------
 
-CPU_TIMES
+The CPU time of one run of each bench at slow_cold, measured with
+/usr/bin/time around `signoff sim ... --corner slow_cold` while other runs
+shared the machine, is listed below. The dc bench runs only at tt in the
+sign-off and was run at slow_cold for this table.
+
+=========  ================  ===========================================
+Bench      CPU at slow_cold  Runs in one sign-off
+=========  ================  ===========================================
+ramp       263 s             4 corners
+dc         99 s              tt
+startup    138 s             4 corners, and 4 more for the planted fault
+tune       137 s             4 corners
+settle     48 s              2 corners
+mc         95 s a sample     2 corners x 20 samples
+=========  ================  ===========================================
+
+The whole `signoff run` took 17.0 minutes on 8 cores (114 CPU minutes);
+CI_TIME Both are within the 30 minute aim.
 
 7 Porting notes
 ---------------

@@ -110,3 +110,22 @@ it showed in the last sign-off run.
        the supply are candidates for the next review.
      - startup and tune benches at every corner
      - open, found in design (failure 1)
+   * - 12
+     - At slow_cold with the input at 0 V the phase common mode falls to
+       about 0.57 V and a sense amplifier takes up to 2.8 ns on a
+       near-metastable input, past the 1.5 ns input window that the flow
+       will time.
+     - risk to flow_setup
+     - None yet. The decision is still clean at the next clock edge, 8 ns
+       later; the flow's input window or the amplifier must change.
+     - amplifier bench at slow_cold (outside CI); flow bench later
+     - open, found in design
+   * - 13
+     - The gated latch of four NAND2 gates could not settle bit 1 within
+       0.40 T at the slow corners in this process.
+     - blocks counter_settle
+     - The latch keeps its four NAND gates and adds a local inverse of d and
+       a pull-down stack on each output, on the enable and the data. The
+       counter's connections and its timing rules are unchanged.
+     - settle and mc benches at slow_hot and slow_cold
+     - covered; the latch change awaits the next review

@@ -31,15 +31,20 @@ Fix: each period is compared with the median of its eight neighbours, which
 still catches a single period 1.5 times its neighbours (tests
 ring_check-13 and -14).
 
-3. Placement pass of the mc bench ran 1.4% fast
------------------------------------------------
+3. Placement pass of the mc bench ran fast
+-----------------------------------------
 
 With the sampling clock idle in the first pass the ring ran 1.4% faster than
-in the second, so the sixteen instants drifted from 0.005 T to 0.47 T after
-their edges instead of staying within 0.1 T. The sense amplifiers' loading
-and kickback slow the ring while they are clocked. Fix: the first pass
-clocks them at the second pass's rate, and both passes share the clock edges
-before the first measured edge.
+in the scored pass, so the sixteen instants drifted from 0.005 T to 0.47 T
+after their edges instead of staying within 0.1 T. The sense amplifiers'
+loading and kickback slow the ring while they are clocked. Clocking the first
+pass on a regular grid at the same rate was not enough: with the instants
+locked just after phase-0 edges the kickback always lands at the same phase
+and slowed the ring by a further 0.7% (1.397 ns against 1.408 ns at
+slow_hot), so the instants drifted to 0.41 to 0.49 T. Fix: a second pass
+samples at the placed instants and moves each one to the edge it actually
+follows there, and a third pass is scored; its instants fell 0.000 to
+0.088 T after their edges.
 
 4. Co-simulated readout cannot run twice
 ----------------------------------------
@@ -78,3 +83,52 @@ signoff refuses setseed in a deck, because a deck simulates one sample. Fix:
 the startup bench holds three copies of the ring, network and loads, each
 with its own noise sources, so one seeded run gives three independent noise
 draws.
+
+9. Bit-1 settling at 0.52 T at the slow corners
+-----------------------------------------------
+
+The first counter core settled bit 1 in 0.48 to 0.52 T at slow_hot and
+slow_cold against the 0.40 T row. An FO4 inverter takes about 100 ps there,
+so a period of 1.1 ns is only about ten FO4, and the buffer's two
+transitions plus three NAND stages took five. Fix: a wider buffer input pair
+(0.85 um) with small source followers that start the rising output early,
+and in each latch a pull-down stack on the enable and the data that starts
+the falling output one gate after the enable instead of three, with small
+holding devices so that the stacks win. Bit 1 then settles in 0.31 T at
+slow_hot and 0.29 T at slow_cold on the counter bench.
+
+10. Counter latches locked with both outputs high
+-------------------------------------------------
+
+From a start with every output 5 mV off its metastable point, a latch with
+both outputs high fed d = db = 1 to the next, whose input gates then both
+fell, and the lock climbed through the higher bits for about six periods.
+Fix: the reset input gate takes a local inverse of d in place of db, so its
+two input gates are never low together.
+
+11. Counter came up balanced after a fast supply ramp
+-----------------------------------------------------
+
+With matched holding devices, a 1 ns supply ramp left bits 2 to 4 near their
+sub-threshold balance point for up to 2.1 periods at slow_cold. Fix: the q
+holding PMOS is three times the qb one, which gives a defined power-up state
+and a recovery within 0.3 periods.
+
+12. Sense amplifier too slow at slow_cold
+-----------------------------------------
+
+The first amplifier (0.5 um input pair, 0.3 um latch, the SR latch driving q
+directly) took 2.4 ns on 1 mV at slow_cold. At ss, 1.08 V, -40 C its latch
+sits near threshold at the balance point, and wide latch devices and the
+NAND load slowed the common-mode discharge. Fix: a minimum latch, the NAND
+driving only an output inverter, an input pair of 0.15 um fingers and a clock
+driver skewed for the rising edge. 1 mV then takes 0.96 ns with the ring's
+common mode at vtune 0.2 V.
+
+13. SR latch hysteresis of 9 mV
+-------------------------------
+
+With the set input at the top of each NAND stack, the stack node kicked the
+input according to the stored state and left 8.5 to 8.8 mV of hysteresis at
+fast_cold. Fix: the feedback input sits at the top. About 1 mV of memory
+remains, leaning toward toggling.

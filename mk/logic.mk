@@ -37,3 +37,4 @@ test-logic: $(LOGIC_TB)
 
 test-measure:
 	$(TCLSH) tests/measure_test.tcl
+	$(TCLSH) tests/slice_codes_test.tcl

@@ -7,13 +7,13 @@
 *
 * Each input also drives a small source follower onto the output that must
 * rise. It lifts that output toward the input level while the other output is
-* still falling, which starts the cross-coupled PMOS early. Each ring phase
-* sees 1.0u of NMOS gate in all.
+* still falling, which starts the cross-coupled PMOS early. Each input loads
+* its ring phase about as much as a plain 0.9u NMOS gate.
 
 .subckt cc_buffer inp inn outp outn vdd vss
 
 * input pair
-xn1 outn inp vss  vss sg13_lv_nmos w=0.85u l=0.13u  $ with xf2, 1.0u of gate on each ring phase
+xn1 outn inp vss  vss sg13_lv_nmos w=0.85u l=0.13u  $ with xf1, 1.0u of gate on each ring phase
 xn2 outp inn vss  vss sg13_lv_nmos w=0.85u l=0.13u  $ as xn1
 
 * source followers

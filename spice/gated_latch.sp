@@ -9,10 +9,10 @@
 * falling output one gate after en instead of three. The holding PMOS of the
 * output gates is kept small so that these stacks win at once.
 *
-* The holding PMOS of q is three times that of qb on purpose. Every NAND output rises
-* with the supply at power-up, and a balanced latch settles near its
-* metastable point, which lies below threshold at slow_cold and takes periods
-* to resolve. The imbalance makes the latch come up with q high.
+* The holding PMOS of q is three times that of qb on purpose. Every NAND
+* output rises with the supply at power-up, and a balanced latch settles near
+* its metastable point, which lies below threshold at the slow corners and
+* takes periods to resolve. The imbalance makes the latch come up with q high.
 
 .subckt gated_latch d db en q qb vdd vss
 

@@ -15,21 +15,21 @@
 xclock clkin clk0 vdd vss clock_driver
 
 * clock wire estimate, 4 um of metal 1 a channel pitch
-rclk1  clk0  clk1  5
-rclk2  clk1  clk2  5
-rclk3  clk2  clk3  5
-rclk4  clk3  clk4  5
-rclk5  clk4  clk5  5
-rclk6  clk5  clk6  5
-rclk7  clk6  clk7  5
-rclk8  clk7  clk8  5
-rclk9  clk8  clk9  5
-rclk10 clk9  clk10 5
-rclk11 clk10 clk11 5
-rclk12 clk11 clk12 5
-rclk13 clk12 clk13 5
-rclk14 clk13 clk14 5
-rclk15 clk14 clk15 5
+xrclk1 clk0 clk1 Rparasitic r=5
+xrclk2 clk1 clk2 Rparasitic r=5
+xrclk3 clk2 clk3 Rparasitic r=5
+xrclk4 clk3 clk4 Rparasitic r=5
+xrclk5 clk4 clk5 Rparasitic r=5
+xrclk6 clk5 clk6 Rparasitic r=5
+xrclk7 clk6 clk7 Rparasitic r=5
+xrclk8 clk7 clk8 Rparasitic r=5
+xrclk9 clk8 clk9 Rparasitic r=5
+xrclk10 clk9 clk10 Rparasitic r=5
+xrclk11 clk10 clk11 Rparasitic r=5
+xrclk12 clk11 clk12 Rparasitic r=5
+xrclk13 clk12 clk13 Rparasitic r=5
+xrclk14 clk13 clk14 Rparasitic r=5
+xrclk15 clk14 clk15 Rparasitic r=5
 
 xcclk0  clk0  vss cparasitic c=0.5f
 xcclk1  clk1  vss cparasitic c=0.5f

@@ -722,6 +722,22 @@ test time_average-3 {garbled value} -returnCodes error -match glob -body {
     measure::time_average {0 1 2} {0 x 2} 0 2
 } -result {*not a number}
 
+test leave_time-1 {falling bit leaves 90% of its level} -match approx -body {
+    measure::leave_time {0 1 2 3 4} {1.0 1.0 1.0 -1.0 -1.0} 0.5
+} -result {{2.05 1e-12}}
+
+test leave_time-2 {negative level, rising bit} -match approx -body {
+    measure::leave_time {0 1 2 3 4} {-1.0 -1.0 -1.0 1.0 1.0} 0.5
+} -result {{2.05 1e-12}}
+
+test leave_time-3 {a bit that stays gives an empty answer} -body {
+    measure::leave_time {0 1 2 3} {1.0 0.95 0.98 1.0} 0.0
+} -result {}
+
+test leave_time-4 {zero level} -returnCodes error -match glob -body {
+    measure::leave_time {0 1 2} {0.0 1.0 1.0} 0.0
+} -result {*level at 0.0 is zero*}
+
 # =============================================================================
 # Summary
 # =============================================================================

@@ -191,8 +191,9 @@ settle     48 s              2 corners
 mc         95 s a sample     2 corners x 20 samples
 =========  ================  ===========================================
 
-The whole `signoff run` took 17.0 minutes on 8 cores (114 CPU minutes);
-CI_TIME Both are within the 30 minute aim.
+The whole `signoff run` took 17.0 minutes on 8 cores (114 CPU minutes), and
+.ci/run on a clean clone took 16.5 minutes (make test 985 s, 109 CPU
+minutes). Both are within the 30 minute aim.
 
 7 Porting notes
 ---------------

@@ -78,7 +78,7 @@ set wr_vecnames
 option numdgt=7
 
 * pass 1: clock delay, period and phase-0 edges of this mismatch sample
-save v(clk) v(half) v(valid) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(xs.xbank.clk0) v(xs.qa1) v(xs.qab1) v(xs.qb1) v(xs.qbb1) v(xs.p0) v(xs.p1) v(xs.p2) v(xs.p3) v(xs.p4) v(xs.p5) v(xs.p6) v(xs.p7) v(xs.n0) v(xs.n1) v(xs.n2) v(xs.n3) v(xs.n4) v(xs.n5) v(xs.n6) v(xs.n7)
+save v(clk) v(half) v(xs.xbank.clk0) v(xs.p0) v(xs.n0)
 tran 5p 40n 0 uic
 meas tran tclkin when v(clk)=v(half) rise=1
 meas tran tclkpin when v(xs.xbank.clk0)=v(half) rise=1

@@ -36,8 +36,14 @@ abridge_out [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dvalid] [c7 c6 c5 c4 c3 c2 c1 c0 va
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+
+* The figures are counts and codes against this run's own waveform, so the
+* run uses the default relative tolerance and keeps the default truncation
+* tolerance that ngspice would lower for the bridges.
+option reltol=1e-3
+set xtrtol=7
 save v(clk) v(valid) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(xs.p0) v(xs.p1) v(xs.p2) v(xs.p3) v(xs.p4) v(xs.p5) v(xs.p6) v(xs.p7) v(xs.n0) v(xs.n1) v(xs.n2) v(xs.n3) v(xs.n4) v(xs.n5) v(xs.n6) v(xs.n7) i(vdd)
-tran 5p 212n 0 uic
+tran 20p 212n 0 uic
 wrdata dc_wave v(clk) v(valid) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(xs.p0) v(xs.p1) v(xs.p2) v(xs.p3) v(xs.p4) v(xs.p5) v(xs.p6) v(xs.p7) v(xs.n0) v(xs.n1) v(xs.n2) v(xs.n3) v(xs.n4) v(xs.n5) v(xs.n6) v(xs.n7) i(vdd)
 .endc
 .end

@@ -1,4 +1,4 @@
-* mc bench: coarse-fine decisions at maximum frequency, instants placed after phase-0 edges
+* mc bench: coarse-fine decisions at maximum frequency, sampled across the phase-0 hand-over
 .include spice/ring8.sp
 .include spice/sense_bank.sp
 .include spice/slice.sp
@@ -11,11 +11,12 @@ rsrc src vin 500
 
 * sampling clock, 100 ps edges through 50 ohm
 * e0 resets the readout, e1 to e3 take ordinary samples, e4 to e19 are the
-* sixteen scored instants and e20 to e22 flush the readout. All passes share
-* e0 to e3. The first pass goes on clocking on a regular grid at the rate of
-* the others and places the instants from its phase-0 edges; the second
-* samples there and moves each instant to its own edge, and the third is
-* scored.
+* sixteen scored instants and e20 to e22 flush the readout. The first pass
+* clocks on a regular grid and finds the ring's period and edges. The second
+* places a coarse sweep of eight instants across the phase-0 crossings and
+* finds where the phase-0 amplifier flips; the third repeats that sweep on
+* the second pass's own edges, adds eight instants that split the step
+* holding the flip, and is scored.
 .param e0=2n e1=5.3n e2=8.6n e3=11.9n e4=15.2n
 .param e5=18.5n e6=21.8n e7=25.1n e8=28.4n e9=31.7n
 .param e10=35n e11=38.3n e12=41.6n e13=44.9n e14=48.2n
@@ -52,7 +53,9 @@ crst rst_n 0 5f
 * slice and readout
 xs vin clk f0 f1 f2 f3 f4 f5 f6 f7 ca1 ca2 ca3 ca4 cb1 cb2 cb3 cb4 vdd 0 slice
 * The co-simulated readout cannot be restarted after a transient, so it is
-* left out of the first two passes.
+* left out of the first two passes. It has no timed events of its own: a
+* co-simulated model with internal delays stops ngspice with a time
+* reversal when a transient step is retried across one of them.
 .param pass=1
 .if (pass == 2)
 .model to_logic  adc_bridge (in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1e-12 fall_delay=1e-12)
@@ -77,84 +80,160 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* pass 1: clock delay, period and phase-0 edges of this mismatch sample
+* The figures are counts against this run's own waveform, so the passes use
+* the default relative tolerance and keep the default truncation tolerance
+* that ngspice would lower for the readout's bridges.
+option reltol=1e-3
+set xtrtol=7
+
+* pass 1: clock delay, period and phase-0 edges
+* lag runs from the start of a source edge to its crossing at the phase-0
+* amplifier's clock pin.
 save v(clk) v(half) v(xs.xbank.clk0) v(xs.p0) v(xs.n0)
-tran 5p 40n 0 uic
+tran 20p 27n 0 uic
 meas tran tclkin when v(clk)=v(half) rise=1
 meas tran tclkpin when v(xs.xbank.clk0)=v(half) rise=1
-let tdelay = tclkpin - tclkin
-echo "clock_delay_ps = $&tdelay"
+let lag = tclkpin - tclkin + 50p
 meas tran trise when v(xs.p0)=v(xs.n0) td=12.5n rise=1
-meas tran trend when v(xs.p0)=v(xs.n0) td=12.5n rise=17
+meas tran trend when v(xs.p0)=v(xs.n0) td=12.5n rise=9
 meas tran tfall when v(xs.p0)=v(xs.n0) td=12.5n fall=1
-let period = (trend-trise)/16
-if tfall lt trise
-  let tfall = tfall + period
-end
-echo "first_pass_period_ps = $&period"
+let period = (trend - trise)/8
+let period_ps = period*1e12
+echo "first_pass_period_ps = $&period_ps"
 
-* pass 2 instants, from the first pass
-* Edge h is rising for even h (trise + h/2 periods) and falling for odd h.
-* The source edge reaches half swing 50 ps after its start, and the pin
-* tdelay later.
-* A step of three half periods is used where it keeps the instants 2 ns
-* apart, with the duty-cycle error of this sample and 50 ps of margin, and
-* five otherwise. Both alternate rising and falling edges.
-let step = 3
-let skew = abs(tfall - trise - period/2)
-if 1.5*period - skew lt 2.05n
-  let step = 5
+* pass 2 instants: the coarse sweep
+* Instant k falls on a rising crossing for even k, with its pin 0.175 T
+* before the crossing, then 0.075 T before, 0.025 T after and 0.125 T after,
+* each pin at least 2.05 ns after the one before. The amplifier flips near
+* 0.04 T before the crossing at both slow corners, and the ring of this pass
+* runs some tenths of a percent slower than the first pass's, which moves
+* the later pins earlier. The later parameters move out of the way.
+let prev = 11.9n + lag
+foreach k 0 1 2 3 4 5 6 7
+  let offset = (-0.175 + 0.1*floor($k/2))*period
+  let base = trise
+  if $k % 2 eq 1
+    let base = tfall
+  end
+  let turns = ceil((prev + 2.05n - offset - base)/period)
+  let pin = base + turns*period + offset
+  let inst = pin - lag
+  let e = $k + 4
+  alterparam e$&e = $&inst
+  let prev = pin
 end
-let h = 0
-let th = trise
-while th lt 11.9n + 2.1n + tdelay
-  let h = h + 1
-  let th = trise + floor(h/2)*period + (h % 2)*(tfall - trise)
+foreach e 12 13 14 15 16 17 18 19 20 21 22
+  let late = 200n + $e*5n
+  alterparam e$e = $&late
 end
-let last = 0
-foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let hh = h + step*$i
-  let edge = trise + floor(hh/2)*period + (hh % 2)*(tfall - trise)
-  let inst = edge + floor($i/2)*0.0125*period - tdelay - 50p
-  let k = $i + 4
-  alterparam e$&k = $&inst
-  let last = inst
-end
-let f1 = last + 2.5n
-let f2 = last + 5n
-let f3 = last + 7.5n
-alterparam e20 = $&f1
-alterparam e21 = $&f2
-alterparam e22 = $&f3
-let tend = last + 9.5n
+let tend = prev + 2n
 
-* pass 2: the same instants, to see the ring with the amplifiers kicking it
-* at these phases; the kickback slows it by some tenths of a percent
+* pass 2
 reset
-save v(clk) v(half) v(xs.xbank.clk0) v(xs.p0) v(xs.n0)
-tran 5p $&tend 0 uic
+save v(clk) v(half) v(xs.xbank.clk0) v(xs.p0) v(xs.n0) v(f0)
+tran 20p $&tend 0 uic
 meas tran tclkin when v(clk)=v(half) rise=1
 meas tran tclkpin when v(xs.xbank.clk0)=v(half) rise=1
-let tdelay = tclkpin - tclkin
+let lag = tclkpin - tclkin + 50p
 meas tran trise when v(xs.p0)=v(xs.n0) td=12.5n rise=1
-meas tran trend when v(xs.p0)=v(xs.n0) td=12.5n rise=17
-let period = (trend-trise)/16
-echo "second_pass_period_ps = $&period"
+meas tran trend when v(xs.p0)=v(xs.n0) td=12.5n rise=13
+let period = (trend - trise)/12
+let period_ps = period*1e12
+echo "second_pass_period_ps = $&period_ps"
 
-* pass 3 instants, from the second pass's own edges
-* Each instant's edge is the first phase-0 crossing after a point a quarter
-* period before where the second pass sampled, which finds it for any drift
-* under a quarter period.
-foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let n = $i + 5
+* where the phase-0 amplifier flips, as its pin's offset from the crossing
+* The decision is read 1.9 ns after the pin. On a rising crossing the old
+* phase 0 reads low, on a falling one high. The flip lies between the
+* latest offset that read the old level and the earliest that read the
+* new; with no reading of one kind the step beyond the sweep is taken, and
+* the third pass's own check then finds no hand-over and gives no figure.
+let oldrise = -1
+let newrise = 1
+let oldfall = -1
+let newfall = 1
+foreach k 0 1 2 3 4 5 6 7
+  let planned = (-0.175 + 0.1*floor($k/2))*period
+  let n = $k + 5
   meas tran tpin when v(xs.xbank.clk0)=v(half) rise=$&n
-  let tfrom = tpin - period/4
-  meas tran tedge when v(xs.p0)=v(xs.n0) td=$&tfrom cross=1
-  let inst = tedge + floor($i/2)*0.0125*period - tdelay - 50p
-  let k = $i + 4
-  alterparam e$&k = $&inst
-  let last = inst
+  let tfrom = tpin - planned - period/4
+  if $k % 2 eq 0
+    meas tran tedge when v(xs.p0)=v(xs.n0) td=$&tfrom rise=1
+  else
+    meas tran tedge when v(xs.p0)=v(xs.n0) td=$&tfrom fall=1
+  end
+  let tread = tpin + 1.9n
+  meas tran dread find v(f0) at=$&tread
+  let edge$k = tedge
+  let actual = tpin - tedge
+  if $k % 2 eq 0
+    if dread lt v(half)[0]
+      if actual gt oldrise
+        let oldrise = actual
+      end
+    else
+      if actual lt newrise
+        let newrise = actual
+      end
+    end
+  else
+    if dread gt v(half)[0]
+      if actual gt oldfall
+        let oldfall = actual
+      end
+    else
+      if actual lt newfall
+        let newfall = actual
+      end
+    end
+  end
 end
+if oldrise lt -0.5
+  let oldrise = newrise - 0.1*period
+end
+if newrise gt 0.5
+  let newrise = oldrise + 0.1*period
+end
+if oldfall lt -0.5
+  let oldfall = newfall - 0.1*period
+end
+if newfall gt 0.5
+  let newfall = oldfall + 0.1*period
+end
+let flip_ps = (oldrise + newrise)/2*1e12
+echo "second_pass_flip_rise_ps = $&flip_ps"
+let flip_ps = (oldfall + newfall)/2*1e12
+echo "second_pass_flip_fall_ps = $&flip_ps"
+
+* pass 3 instants
+* The coarse sweep again, on the second pass's own crossings, then four
+* instants on each kind of crossing at the middles of the quarters of the
+* step that holds the flip, counted on from the second pass's last crossing
+* of that kind with its period.
+let prev = 11.9n + lag
+foreach k 0 1 2 3 4 5 6 7
+  let offset = (-0.175 + 0.1*floor($k/2))*period
+  let pin = edge$k + offset
+  let inst = pin - lag
+  let e = $k + 4
+  alterparam e$&e = $&inst
+  let prev = pin
+end
+foreach k 8 9 10 11 12 13 14 15
+  let share = (2*(floor($k/2) - 4) + 1)/8
+  let offset = oldrise + (newrise - oldrise)*share
+  let base = edge6
+  if $k % 2 eq 1
+    let offset = oldfall + (newfall - oldfall)*share
+    let base = edge7
+  end
+  let turns = ceil((prev + 2.05n - offset - base)/period)
+  let pin = base + turns*period + offset
+  let inst = pin - lag
+  let e = $k + 4
+  alterparam e$&e = $&inst
+  let prev = pin
+end
+let last = prev - lag
 let f1 = last + 2.5n
 let f2 = last + 5n
 let f3 = last + 7.5n
@@ -166,8 +245,8 @@ let tend = last + 9.5n
 * pass 3, with the readout
 alterparam pass = 2
 reset
-save v(clk) v(half) v(valid) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(xs.xbank.clk0) v(xs.qa1) v(xs.qab1) v(xs.qb1) v(xs.qbb1) v(xs.p0) v(xs.p1) v(xs.p2) v(xs.p3) v(xs.p4) v(xs.p5) v(xs.p6) v(xs.p7) v(xs.n0) v(xs.n1) v(xs.n2) v(xs.n3) v(xs.n4) v(xs.n5) v(xs.n6) v(xs.n7)
-tran 5p $&tend 0 uic
-wrdata mc_wave v(clk) v(half) v(valid) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(xs.xbank.clk0) v(xs.qa1) v(xs.qab1) v(xs.qb1) v(xs.qbb1) v(xs.p0) v(xs.p1) v(xs.p2) v(xs.p3) v(xs.p4) v(xs.p5) v(xs.p6) v(xs.p7) v(xs.n0) v(xs.n1) v(xs.n2) v(xs.n3) v(xs.n4) v(xs.n5) v(xs.n6) v(xs.n7)
+save v(clk) v(half) v(valid) v(f0) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(xs.xbank.clk0) v(xs.qa1) v(xs.qab1) v(xs.qb1) v(xs.qbb1) v(xs.p0) v(xs.p1) v(xs.p2) v(xs.p3) v(xs.p4) v(xs.p5) v(xs.p6) v(xs.p7) v(xs.n0) v(xs.n1) v(xs.n2) v(xs.n3) v(xs.n4) v(xs.n5) v(xs.n6) v(xs.n7)
+tran 20p $&tend 0 uic
+wrdata mc_wave v(clk) v(half) v(valid) v(f0) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(xs.xbank.clk0) v(xs.qa1) v(xs.qab1) v(xs.qb1) v(xs.qbb1) v(xs.p0) v(xs.p1) v(xs.p2) v(xs.p3) v(xs.p4) v(xs.p5) v(xs.p6) v(xs.p7) v(xs.n0) v(xs.n1) v(xs.n2) v(xs.n3) v(xs.n4) v(xs.n5) v(xs.n6) v(xs.n7)
 .endc
 .end

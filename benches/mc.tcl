@@ -42,16 +42,15 @@ for {set m 6} {$m <= 21} {incr m} {
     lappend readout $sum
 }
 
-# reference: the ring's own phase at the same pins, relative to sample 3
+# where each instant fell against its phase-0 edge, and what the phase-0
+# amplifier made of it
+# Each instant belongs to the phase-0 crossing nearest to its pin. On a
+# rising crossing the old phase 0 reads low, on a falling one high; the
+# decision is read 100 ps before the next clock edge reaches the pin, as the
+# readout registers it there. A sample that reads the old phase 0 selects
+# the counter that this crossing toggles (A1 on a rising one, B1 on a
+# falling one), so that counter's hold after the instant is the margin.
 lassign [slice_phases $table] p n
-set phase [measure::ring_phase $times $p $n [lrange $pin 3 19]]
-set base [lindex $phase 0]
-set reference [lmap s [lrange $phase 1 end] {expr {($s - $base) % 256}}]
-
-# where each instant fell after its phase-0 edge, in periods, and how long
-# the counter that this edge toggles (A1 on a rising edge, B1 on a falling
-# one) still held its old level after the instant. That hold is the margin
-# of a sample whose amplifier still reads the old phase 0.
 set phase0 [measure::difference [lindex $p 0] [lindex $n 0]]
 set rises [measure::crossings $times $phase0 0.0 rise]
 set falls [measure::crossings $times $phase0 0.0 fall]
@@ -59,26 +58,69 @@ set period [expr {([lindex $falls end] - [lindex $falls 0]) / ([llength $falls] 
 set bit_a [measure::difference [measure::column $table v(xs.qa1)] [measure::column $table v(xs.qab1)]]
 set bit_b [measure::difference [measure::column $table v(xs.qb1)] [measure::column $table v(xs.qbb1)]]
 set edges [lsort -real -index 0 [concat [lmap e $rises {list $e a}] [lmap e $falls {list $e b}]]]
-set after {}
+set f0 [measure::column $table v(f0)]
+set offsets {}
+set reads {}
 set holds {}
-foreach t [lrange $pin 4 19] {
-    set previous {}
+foreach a {old new} {
+    foreach half {a b} {
+        set count($a,$half) 0
+        set offset($a,$half) {}
+    }
+}
+foreach t [lrange $pin 4 19] next [lrange $pin 5 20] {
+    set nearest {}
     foreach edge $edges {
-        if {[lindex $edge 0] <= $t} {
-            set previous $edge
+        if {$nearest eq {} || abs([lindex $edge 0] - $t) < abs([lindex $nearest 0] - $t)} {
+            set nearest $edge
         }
     }
-    lassign $previous edge half
-    lappend after [format %.4f [expr {($t - $edge) / $period}]]
-    set leave [measure::leave_time $times [set bit_$half] $edge]
-    if {$leave eq {}} {
-        puts "counter $half did not toggle after the edge at [format %.3f [expr {$edge * 1e9}]] ns: no figure"
+    lassign $nearest edge half
+    set level [expr {[measure::value_at $times $f0 [expr {$next - 100e-12}]] > $vdd / 2.0}]
+    set read [expr {($half eq "a") == $level ? "new" : "old"}]
+    incr count($read,$half)
+    lappend offset($read,$half) [expr {$t - $edge}]
+    lappend offsets [format %.4f [expr {($t - $edge) / $period}]]
+    lappend reads $read
+    if {$read eq "old"} {
+        set leave [measure::leave_time $times [set bit_$half] $edge]
+        if {$leave eq {}} {
+            puts "counter $half did not toggle after the edge at [format %.3f [expr {$edge * 1e9}]] ns: no figure"
+            exit 0
+        }
+        lappend holds [expr {$leave - $t}]
+    }
+}
+puts "offset from edge, periods: $offsets"
+puts "phase-0 reading:           $reads"
+puts "hold after old readings, ps: [lmap h $holds {format %.0f [expr {$h * 1e12}]}]"
+set least [tcl::mathfunc::min $count(old,a) $count(new,a) $count(old,b) $count(new,b)]
+puts "handover_reads = $least"
+foreach half {a b} name {rising falling} {
+    if {$count(old,$half) == 0 || $count(new,$half) == 0} {
+        puts "$name edges read the old phase 0 $count(old,$half) times and the new $count(new,$half) times, so the hand-over was not sampled: no figure"
         exit 0
     }
-    lappend holds [expr {$leave - $t}]
 }
-puts "after edge, periods: $after"
-puts "hold after instant, ps: [lmap h $holds {format %.0f [expr {$h * 1e12}]}]"
+
+# the amplifier's flip on each kind of edge, between the latest offset that
+# read the old level and the earliest that read the new one; the bank
+# samples later than its pin by minus their mean
+set flips {}
+foreach half {a b} {
+    lappend flips [expr {([tcl::mathfunc::max {*}$offset(old,$half)]
+                          + [tcl::mathfunc::min {*}$offset(new,$half)]) / 2.0}]
+}
+set aperture [measure::mean $flips]
+puts [format "flip_rise_ps = %.1f" [expr {[lindex $flips 0] * 1e12}]]
+puts [format "flip_fall_ps = %.1f" [expr {[lindex $flips 1] * 1e12}]]
+
+# reference: the ring's own phase at the pins, moved by that delay, relative
+# to sample 3
+set sampled [lmap t [lrange $pin 3 19] {expr {$t - $aperture}}]
+set phase [measure::ring_phase $times $p $n $sampled]
+set base [lindex $phase 0]
+set reference [lmap s [lrange $phase 1 end] {expr {($s - $base) % 256}}]
 puts "readout   $readout"
 puts "reference $reference"
 

@@ -41,8 +41,8 @@ xlb1 0 n0 0 0 sg13_lv_nmos w=0.9u l=0.13u
 * device noise stand-in
 * Devices are silent in transient, so seeded Gaussian currents are injected
 * on every phase node. sigma is set from .noise of this circuit at its
-* symmetric operating point (white density at 1 GHz over the 100 GHz that a
-* 5 ps update carries).
+* symmetric operating point (white density at 1 GHz over the 25 GHz that a
+* 20 ps update carries, several times the ring's own bandwidth).
 inp0 0 p0 dc 0 trrandom(2 {tnoise} 0 {sigma} 0)
 inn0 0 n0 dc 0 trrandom(2 {tnoise} 0 {sigma} 0)
 inp1 0 p1 dc 0 trrandom(2 {tnoise} 0 {sigma} 0)
@@ -63,7 +63,7 @@ inn7 0 n7 dc 0 trrandom(2 {tnoise} 0 {sigma} 0)
 
 .ends start_copy
 
-.param sigma=0 tnoise=5p
+.param sigma=0 tnoise=20p
 
 * three copies, each with its own noise draws
 xa src vdd a_p0 a_n0 a_vtune start_copy
@@ -73,8 +73,6 @@ xc src vdd c_p0 c_n0 c_vtune start_copy
 * injection point for the noise sizing
 inoise 0 a_p0 dc 0 ac 1
 
-.options method=gear reltol=1e-4
-
 .control
 set wr_singlescale
 set wr_vecnames
@@ -83,7 +81,7 @@ option numdgt=6
 * noise sizing at the powered, symmetric operating point
 noise v(a_p0) inoise dec 20 1e8 1e10
 let density = noise1.inoise_spectrum[20]
-let level = density*sqrt(1/(2*5e-12))
+let level = density*sqrt(1/(2*20e-12))
 echo "noise_density_pa_rthz = $&density"
 alterparam sigma = $&level
 echo "noise_sigma_a = $&level"

@@ -15,7 +15,6 @@ rclk clk_src clk 50
 xs vin clk f0 f1 f2 f3 f4 f5 f6 f7 ca1 ca2 ca3 ca4 cb1 cb2 cb3 cb4 vdd 0 slice
 
 .ic v(xs.p0)=0 v(xs.n0)={vdd}
-.options method=gear reltol=1e-4
 
 .control
 set wr_singlescale
@@ -28,7 +27,7 @@ foreach step 0 1 2 3 4 5 6
   alterparam vin_dc=$&vnow
   reset
   save v(xs.p0) v(xs.p1) v(xs.p2) v(xs.p3) v(xs.p4) v(xs.p5) v(xs.p6) v(xs.p7) v(xs.n0) v(xs.n1) v(xs.n2) v(xs.n3) v(xs.n4) v(xs.n5) v(xs.n6) v(xs.n7) v(xs.vtune) i(vdd)
-  tran 5p $&tstop 0 uic
+  tran 10p $&tstop 0 uic
   wrdata tune_$step v(xs.p0) v(xs.p1) v(xs.p2) v(xs.p3) v(xs.p4) v(xs.p5) v(xs.p6) v(xs.p7) v(xs.n0) v(xs.n1) v(xs.n2) v(xs.n3) v(xs.n4) v(xs.n5) v(xs.n6) v(xs.n7) v(xs.vtune) i(vdd)
   echo "step $step vin $&vnow tstop $&tstop"
 

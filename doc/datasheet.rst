@@ -1,8 +1,10 @@
 phedgecount: coarse-fine VCO-ADC slice, IHP SG13G2
 ==================================================
 
-Datasheet draft. Every figure names the bench and corner that made it; the
-runs are those of 2026-12-21 on the schematic, with estimated wire loads. No
+Datasheet draft. Every figure names the bench and corner that made it, on
+the schematic with estimated wire loads. The frequency plan of section 3
+comes from the runs of 2026-12-21, and sections 5 and 6 from those of
+2026-12-22, after the integration settings of section 6 were changed. No
 block is drawn yet.
 
 1 Design
@@ -127,10 +129,10 @@ clock_driver   two inverters for sixteen clock pins              (bank)
 5 Results
 ---------
 
-The figures below come from one `signoff run signoff/phedgecount.toml` of
-2026-12-21 (verdict SIGNOFF OPEN), on the schematic. The benches that no row
-runs at a corner were not run there by it; the CPU times of section 6 come
-from single `signoff sim` runs.
+The figures below come from `signoff sim signoff/phedgecount.toml BENCH
+--corner ...` runs of 2026-12-22, one for each bench at each corner that
+its rows name (mc with --samples 20), on the schematic. CI's `signoff run`
+repeats them.
 
 The first table gives the whole-slice and ring figures by corner.
 
@@ -138,62 +140,97 @@ The first table gives the whole-slice and ring figures by corner.
 Figure                  tt       slow_hot  slow_cold  fast_cold  Bench
 ======================  =======  ========  =========  =========  ==========
 slips over the ramp     0        0         0          0          ramp
-first, last code        137, 80  92, 44    98, 36     196, 132   ramp
-f at -0.1 V (GHz)       1.129    0.762     0.830      1.595      tune
-f at 0 V (GHz)          1.074    0.716     0.768      1.535      tune
+first, last code        137, 80  91, 44    98, 37     194, 132   ramp
+f at -0.1 V (GHz)       1.129    0.762     0.830      1.594      tune
+f at 0 V (GHz)          1.074    0.716     0.768      1.534      tune
 f at 0.8 V (GHz)        0.619    0.339     0.281      1.029      tune
-tuning range (MHz)      455.1    377.5     486.8      506.0      tune
+tuning range (MHz)      455.0    377.5     486.7      505.6      tune
 ring voltage, 0.8 V in  0.892 V  0.782 V   0.788 V    0.990 V    tune
-start-up (ns)           1.50     3.72      31.2       0.40       startup
-restart (ns)            1.45     2.79      1.40       0.70       startup
+start-up (ns)           1.92     4.13      26.6       0.88       startup
+restart (ns)            1.41     2.72      3.13       0.83       startup
 cycles out of order     0        0         0          0          startup
 ======================  =======  ========  =========  =========  ==========
 
-At tt with 0.4 V input the ring runs at 0.851 GHz; the mean of sixteen codes
-is 108.94 against 108.88 expected (code error 0.054), and the slice draws
-0.489 mW from vdd (dc bench). The startup bench's noise currents, sized from
-.noise at the symmetric operating point, have a standard deviation of 0.86,
-0.34, 0.045 and 2.1 uA at tt, slow_hot, slow_cold and fast_cold over a 5 ps
-update; this is an estimate, since devices are silent in transient.
+At tt with 0.4 V input the ring runs at 0.849 GHz; the mean of sixteen codes
+is 108.69 against 108.65 expected (code error 0.035), and the slice draws
+0.488 mW from vdd (dc bench). The startup bench's noise currents, sized from
+.noise at the symmetric operating point, have a standard deviation of 0.43,
+0.17, 0.022 and 1.04 uA at tt, slow_hot, slow_cold and fast_cold over a
+20 ps update; this is an estimate, since devices are silent in transient.
 
 The counter figures at the slow corners, with a 0 V input, are listed below.
+The mc figures are the spread over 20 mismatch samples. In each sample
+sixteen instants fall on alternate rising and falling phase-0 crossings:
+four on each kind sweep the amplifier's clock pin from 0.175 T before the
+crossing to 0.125 T after it, and four more split the step in which the
+phase-0 amplifier's reading changed, as found by an earlier pass of the same
+sample.
 
-=============================  ==============  ==============  =======
-Figure                         slow_hot        slow_cold       Bench
-=============================  ==============  ==============  =======
-ring frequency                 0.717 GHz       0.769 GHz       settle
-bit-1 settling, A1 / B1 (T)    0.260 / 0.286   0.272 / 0.296   settle
-decision errors, 20 x 16       0               0               mc
-instants after their edge (T)  0 to 0.091      0 to 0.090      mc
-least hold after an instant    68.6 ps         75.6 ps         mc
-=============================  ==============  ==============  =======
+================================  ==================  ==================  =======
+Figure                            slow_hot            slow_cold           Bench
+================================  ==================  ==================  =======
+ring frequency                    0.717 GHz           0.769 GHz           settle
+bit-1 settling, A1 / B1 (T)       0.260 / 0.286       0.272 / 0.296       settle
+decision errors, 20 x 16          0                   0                   mc
+fewest readings of one kind       4                   3                   mc
+amplifier flip, rising (ps)       -56.6 to -50.9      -53.6 to -50.7      mc
+amplifier flip, falling (ps)      -64.9 to -58.9      -58.6 to -55.3      mc
+least hold after an old reading   281.7 ps            289.1 ps            mc
+================================  ==================  ==================  =======
 
-The hold is the time from a scored instant until the counter that its edge
-toggles leaves 90% of its old level, the margin of a sample whose amplifier
-still reads the old phase 0.
+The flip is the offset of the phase-0 amplifier's clock pin from the phase-0
+crossing at which its reading changes from the old level to the new, negative
+when the pin leads. The hold is the time from an instant that read the old
+phase 0 until the counter that its crossing toggles leaves 90% of its old
+level; such a sample selects that counter.
 
-6 CPU time
-----------
+6 Simulation settings and CPU time
+----------------------------------
 
-The CPU time of one run of each bench at slow_cold, measured with
-/usr/bin/time around `signoff sim ... --corner slow_cold` while other runs
-shared the machine, is listed below. The dc bench runs only at tt in the
-sign-off and was run at slow_cold for this table.
+Every transient uses trapezoidal integration. The tune, startup and settle
+benches, whose figures are frequencies and times, keep reltol 1e-4 with a
+step of 10 ps or less. The ramp, dc and mc benches, whose figures are counts
+and codes against the same run's waveform, run at ngspice's default reltol of
+1e-3 with a 20 ps step, and keep the truncation tolerance at 7, which ngspice
+otherwise lowers to 1 when co-simulation bridges are present. The settings
+were chosen on a 40 ns window of the ramp deck at tt, run once with each;
+the table gives the CPU time and how late the 60th phase-0 crossing came
+against a run with gear integration and a 2 ps step.
 
-=========  ================  ===========================================
-Bench      CPU at slow_cold  Runs in one sign-off
-=========  ================  ===========================================
-ramp       263 s             4 corners
-dc         99 s              tt
-startup    138 s             4 corners, and 4 more for the planted fault
-tune       137 s             4 corners
-settle     48 s              2 corners
-mc         95 s a sample     2 corners x 20 samples
-=========  ================  ===========================================
+==============================================  ========  =============
+Setting                                         CPU       crossing late
+==============================================  ========  =============
+gear, 5 ps, reltol 1e-4, trtol 1 (first cut)    212 s     22 ps
+gear, 10 ps, reltol 1e-4                        109 s     97 ps
+trapezoidal, 10 ps, reltol 1e-4                 98 s      27 ps
+trapezoidal, 20 ps, reltol 1e-3                 62 s      124 ps
+==============================================  ========  =============
 
-The whole `signoff run` took 17.0 minutes on 8 cores (114 CPU minutes), and
-.ci/run on a clean clone took 16.5 minutes (make test 985 s, 109 CPU
-minutes). Both are within the 30 minute aim.
+The last setting runs the ring 0.45% slow, which moves no count. The
+tuning curve at every corner matches the first cut's gear runs to within
+0.1%.
+
+The CPU time of each bench, measured with /usr/bin/time around the `signoff
+sim` runs of section 5 while six to nine runs shared the 8-core machine, is
+listed below.
+
+=======  ==============================================  =====================================
+Bench    CPU                                             Runs in one sign-off
+=======  ==============================================  =====================================
+ramp     915 s at fast_cold, 2589 s for the other three  4 corners
+dc       273 s at tt                                     tt
+startup  331 s at slow_cold, 1482 s for the other three  4 corners, and 4 for the planted fault
+tune     370 s at fast_cold, 2148 s for the other three  4 corners
+settle   398 s at slow_cold, 552 s at slow_hot           2 corners
+mc       7916 s for 40 samples, 198 s a sample           2 corners x 20 samples
+=======  ==============================================  =====================================
+
+The first cut's whole `signoff run` took 72 minutes in CI, where its ramp
+runs reached signoff's 30 minute limit (doc/failures.rst, failure 14). With
+these settings the ramp bench runs in about 15 minutes, and its limit is set
+to 45 minutes. The benches above add up to about 310 CPU minutes, which is
+about 40 minutes on 8 cores, over the 30 minute aim; the mc bench's three
+passes are the largest share.
 
 7 Porting notes
 ---------------
@@ -229,3 +266,8 @@ ring devices       L 30 nm                 L 0.18 um: twice the current at the s
 Every row not met, and every part not built, stands in signoff/pending with
 its reason: the model, the readout's flow, the counter layout and three of
 the four planted faults are later work.
+
+The model's SNDR bench is to take a coherent tone in bin 31 of the 2^14
+sample record (236.5 kHz at 125 MS/s), at every corner. Its harmonics up to
+the seventh then fall inside the 2 MHz band, so the distortion that
+dominates the SNDR budget is counted (design review finding 15).

@@ -42,6 +42,7 @@ it showed in the last sign-off run.
      - blocks counter_decisions
      - Two passes of the same mismatch sample. The second places sixteen
        instants 0 to 0.0875 T after alternate phase-0 edges, 0.0125 T apart.
+       The passes now place their instants as in finding 14.
      - mc bench, which prints where each instant fell
      - covered
    * - 4
@@ -80,9 +81,10 @@ it showed in the last sign-off run.
      - misses the CI aim
      - mc with two short passes and a .ic start, instants 2 ns apart, tune
        with seven short points.
-     - CPU time of each bench at slow_cold and of .ci/run, datasheet
-       section 7
-     - covered
+     - CPU time of each bench and of .ci/run, datasheet section 6
+     - covered; the first cut still needed 72 minutes in CI and its ramp
+       runs hit the 30 minute limit (failure 14), so the integration
+       settings and the mc bench were changed
    * - 9
      - The model bench repeats the tune sweep and three slice runs at every
        corner, near signoff's time limit.
@@ -129,3 +131,30 @@ it showed in the last sign-off run.
        counter's connections and its timing rules are unchanged.
      - settle and mc benches at slow_hot and slow_cold
      - covered; the latch change awaits the next review
+   * - 14
+     - The mc instants fall 0 to 0.1 T after the phase-0 crossing, but the
+       phase-0 amplifier flips with its clock pin about 60 ps (0.04 T) before
+       the crossing at slow_hot, so every sample reads the new phase 0 and
+       the hand-over, where an old reading selects the counter that is about
+       to toggle, is never sampled.
+     - blocks counter_decisions
+     - The mc bench runs each sample three times. The second pass sweeps
+       the clock pin from 0.175 T before the crossing to 0.125 T after it
+       in steps of 0.1 T on each kind of edge; the scored third pass repeats
+       that sweep and adds four instants that split the step where the
+       reading changed. The bench gives no figure unless both readings occur
+       on rising and on falling edges, and the reference phase is taken at
+       the pin moved by the amplifier's own delay.
+     - mc bench; project row counter_handover (mc.handover_reads, at least
+       1) at slow_hot and slow_cold over 20 samples
+     - covered
+   * - 15
+     - With no tone frequency set, a tone near 1 MHz puts its third and
+       fifth harmonics outside the 2 MHz band, so the SNDR misses the
+       distortion that dominates the budget and a 55 dB residue passes.
+     - blocks model_sndr
+     - The model's SNDR bench uses a coherent tone in bin 31 of the 2^14
+       record (236.5 kHz), which keeps harmonics up to the seventh in band,
+       at every corner.
+     - model bench (later work)
+     - not yet covered (model not built)

@@ -132,3 +132,38 @@ With the set input at the top of each NAND stack, the stack node kicked the
 input according to the stored state and left 8.5 to 8.8 mV of hysteresis at
 fast_cold. Fix: the feedback input sits at the top. About 1 mV of memory
 remains, leaning toward toggling.
+
+14. Benches too slow for the CI machine
+---------------------------------------
+
+The first cut's sign-off took 17 minutes on the machine it was built on,
+but 72 minutes in CI, where the ramp runs reached signoff's 30 minute limit
+and the spec check failed. Here a 40 ns window of the ramp deck at tt took
+212 s of CPU. Three settings made it slow: every transient forced a 5 ps
+step, the co-simulation bridges made ngspice cut the truncation tolerance
+from 7 to 1, and the startup bench's noise currents changed every 5 ps. Gear
+integration also needed the short step, since at 10 ps it ran the ring 0.35%
+slow against a 2 ps reference, where trapezoidal integration was 0.1% off.
+Fix: trapezoidal integration throughout; the tune, startup and settle
+benches keep reltol 1e-4 at 10 ps or less, while the ramp, dc and mc benches,
+whose figures are counts against their own waveform, run at ngspice's
+default reltol of 1e-3 with a 20 ps limit and the normal truncation
+tolerance (62 s for the same window, the ring 0.45% slow); the noise
+currents change every 20 ps, and the mc bench's first two passes are cut
+to what the third needs.
+
+15. mc bench never sampled the hand-over
+----------------------------------------
+
+With its instants 0 to 0.09 T after each phase-0 crossing, every one of the
+mc bench's samples read the new phase 0. A sweep of the clock across the
+crossing at slow_hot showed the phase-0 amplifier flipping with its pin 52
+to 79 ps before the crossing, because it integrates its input for some tens
+of picoseconds after its clock edge. The counter's hold margin was therefore
+never tested. Fix: the second pass sweeps the pin across the crossing on
+both kinds of edge, the scored third pass adds instants that split the step
+holding the flip, and the bench gives no figure unless old and new readings
+both occur. A clock generator co-simulated in Icarus, which would have
+followed phase 0 in one pass, was tried first; its timed events stopped
+ngspice with a time reversal whenever a transient step was retried across
+one of them, since the co-simulation cannot step back.

@@ -24,23 +24,24 @@ pseudo-differentially make the converter.
 ## Results
 
 The table below gives each row of the specification with its worst figure
-over its corners, all from one `signoff run signoff/phedgecount.toml` of
-2026-12-21 (verdict SIGNOFF OPEN), on the schematic with estimated wire
-loads; no block is drawn yet. Rows marked open stand in signoff/pending with
-their reason.
+over its corners, from `signoff sim` runs of each bench at each of its
+corners on 2026-12-22 (datasheet sections 5 and 6), on the schematic with
+estimated wire loads; no block is drawn yet. CI's `signoff run` repeats
+them. Rows marked open stand in signoff/pending with their reason.
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
 | ramp_slips, coarse-fine slips over a full-scale ramp | 0 | 0 slips | every corner | met |
-| slice_typ, mean code at mid-scale against 16 f_VCO / f_s | 0.5 codes | 0.054 codes | tt | met |
-| power at mid-scale | 2.4 mW | 0.489 mW | tt | met |
-| ring_startup, 0.8 V input | 100 ns | 31.2 ns | slow_cold | met |
+| slice_typ, mean code at mid-scale against 16 f_VCO / f_s | 0.5 codes | 0.035 codes | tt | met |
+| power at mid-scale | 2.4 mW | 0.488 mW | tt | met |
+| ring_startup, 0.8 V input | 100 ns | 26.6 ns | slow_cold | met |
 | ring_mode, cycles out of order | 0 | 0 cycles | every corner | met |
 | tuning_range, f_max - f_min | 500 MHz | 377.5 MHz | slow_hot | open |
-| fvco_max, full-scale input | 1.8 GHz | 1.535 GHz | fast_cold | met |
+| fvco_max, full-scale input | 1.8 GHz | 1.534 GHz | fast_cold | met |
 | counter_settle, bit 1, share of T | 0.40 | 0.296 | slow_cold | met, schematic |
 | counter_decisions, 20 samples of 16 | 0 | 0 errors | slow_hot, slow_cold | met, schematic |
-| fvco_wrap, f at -0.1 V (project row) | 1.85 GHz | 1.595 GHz | fast_cold | met |
+| counter_handover, fewest old or new phase-0 readings (project row) | 1 | 3 readings | slow_cold | met, schematic |
+| fvco_wrap, f at -0.1 V (project row) | 1.85 GHz | 1.594 GHz | fast_cold | met |
 | model_agreement, model_sndr | 2%, 62 dB | - | - | open, model not built |
 | logic_bench, logic_reset | 0, 0 | - | - | open, model bench not built |
 | flow_setup, flow_hold, flow_violations, flow_period, flow_derate | - | - | - | open, flow not built |

@@ -7,6 +7,10 @@ severity, the fix made in the plan (or the reason for none) and the test or
 run that now covers it. Status says whether that test or run exists and what
 it showed in the last sign-off run.
 
+Findings 14 and 15 come from a second review of the plan, which worked its
+cases by hand. Finding 14 was then shown in simulation (doc/failures.rst,
+failure 15); finding 15 waits for the model.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 10 26 20 10
@@ -84,7 +88,8 @@ it showed in the last sign-off run.
      - CPU time of each bench and of .ci/run, datasheet section 6
      - covered; the first cut still needed 72 minutes in CI and its ramp
        runs hit the 30 minute limit (failure 14), so the integration
-       settings and the mc bench were changed
+       settings were changed; .ci/run now takes 47.7 minutes, over the aim
+       (open item ci_time)
    * - 9
      - The model bench repeats the tune sweep and three slice runs at every
        corner, near signoff's time limit.

@@ -193,9 +193,10 @@ step of 10 ps or less. The ramp, dc and mc benches, whose figures are counts
 and codes against the same run's waveform, run at ngspice's default reltol of
 1e-3 with a 20 ps step, and keep the truncation tolerance at 7, which ngspice
 otherwise lowers to 1 when co-simulation bridges are present. The settings
-were chosen on a 40 ns window of the ramp deck at tt, run once with each;
-the table gives the CPU time and how late the 60th phase-0 crossing came
-against a run with gear integration and a 2 ps step.
+were chosen by running ngspice directly on copies of the ramp deck that
+`signoff sim` wrote at tt, cut to 40 ns and run once with each setting on
+2026-12-22; the table gives the CPU time and how late the 60th phase-0
+crossing came against a run with gear integration and a 2 ps step.
 
 ==============================================  ========  =============
 Setting                                         CPU       crossing late

@@ -229,10 +229,11 @@ mc       7916 s for 40 samples, 198 s a sample           2 corners x 20 samples
 The first cut's whole `signoff run` took 72 minutes in CI, where its ramp
 runs reached signoff's 30 minute limit (doc/failures.rst, failure 14). With
 these settings the ramp bench runs in about 15 minutes, and its limit is set
-to 45 minutes. The benches above add up to about 310 CPU minutes, and
-.ci/run on a clean clone of this revision took 47.7 minutes on the same
-8-core machine (spec check 2530 s, planted fault 324 s), with figures equal
-to those of section 5. That is over the 30 minute aim; the mc bench's three
+to 45 minutes. The benches above add up to about 310 CPU minutes. .ci/run
+on clean clones took 47.7 minutes (commit a3b9260; spec check 2530 s,
+planted fault 324 s) and 53.1 minutes (commit b897aaa; make test 3185 s,
+spec check 2866 s, planted fault 317 s) on the same 8-core machine, both
+with figures equal to those of section 5. That is over the 30 minute aim; the mc bench's three
 passes are the largest share.
 
 7 Porting notes

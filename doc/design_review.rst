@@ -88,7 +88,7 @@ failure 15); finding 15 waits for the model.
      - CPU time of each bench and of .ci/run, datasheet section 6
      - covered; the first cut still needed 72 minutes in CI and its ramp
        runs hit the 30 minute limit (failure 14), so the integration
-       settings were changed; .ci/run now takes 47.7 minutes, over the aim
+       settings were changed; .ci/run now takes 48 to 53 minutes, over the aim
        (open item ci_time)
    * - 9
      - The model bench repeats the tune sweep and three slice runs at every

@@ -1,6 +1,7 @@
 * dc bench: whole slice and readout at mid-scale, 16 samples
 .include spice/ring8.sp
 .include spice/sense_bank.sp
+.include spice/bank_route.sp
 .include spice/slice.sp
 
 * supply, clock and reset

@@ -1,6 +1,7 @@
 * mc bench: coarse-fine decisions at maximum frequency, sampled across the phase-0 hand-over
 .include spice/ring8.sp
 .include spice/sense_bank.sp
+.include spice/bank_route.sp
 .include spice/slice.sp
 
 * supply and full-scale input

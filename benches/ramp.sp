@@ -1,6 +1,7 @@
 * ramp bench: whole slice and readout, full-scale ramp over 64 clocks
 .include spice/ring8.sp
 .include spice/sense_bank.sp
+.include spice/bank_route.sp
 .include spice/slice.sp
 
 * supply, clock and reset

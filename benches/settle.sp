@@ -1,6 +1,7 @@
 * settle bench: bit-1 latch settling at the ring's maximum frequency
 .include spice/ring8.sp
 .include spice/sense_bank.sp
+.include spice/bank_route.sp
 .include spice/slice.sp
 
 * supply and clock

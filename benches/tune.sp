@@ -1,6 +1,7 @@
 * tune bench: tuning curve of the ring through tune_net, seven DC inputs
 .include spice/ring8.sp
 .include spice/sense_bank.sp
+.include spice/bank_route.sp
 .include spice/slice.sp
 
 * supply and input

@@ -15,6 +15,10 @@ xring p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vdd vtune ring8
 xcore p0 n0 qa1 qa2 qa3 qa4 qab1 qab2 qab3 qab4
 + qb1 qb2 qb3 qb4 qbb1 qbb2 qbb3 qbb4 vdd vss counter_core
 
+* counter outputs to channels 8 to 15
+xroute qa1 qa2 qa3 qa4 qab1 qab2 qab3 qab4
++ qb1 qb2 qb3 qb4 qbb1 qbb2 qbb3 qbb4 vss bank_route
+
 * sense bank: phases on channels 0 to 7, counter A on 8 to 11, B on 12 to 15
 xbank p0 p1 p2 p3 p4 p5 p6 p7 qa1 qa2 qa3 qa4 qb1 qb2 qb3 qb4
 + n0 n1 n2 n3 n4 n5 n6 n7 qab1 qab2 qab3 qab4 qbb1 qbb2 qbb3 qbb4

@@ -1,5 +1,6 @@
 * ringchar bench: ring current and frequency against a forced bottom rail
 .include spice/ring8.sp
+.include benches/ring_loads.sp
 
 * Characterisation only: vtune is forced here to draw the ring's I-V
 * curve, which the tuning network's load lines then cross.
@@ -8,26 +9,8 @@ vdd vdd 0 {vdd}
 vt vtune 0 {vforce}
 xring p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vdd vtune ring8
 
-* next-stage loads: the sense amplifier input device on every phase and
-* a gate equal to the counter buffer input on phase 0
-xlp0 0 p0 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
-xln0 0 n0 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
-xlp1 0 p1 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
-xln1 0 n1 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
-xlp2 0 p2 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
-xln2 0 n2 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
-xlp3 0 p3 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
-xln3 0 n3 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
-xlp4 0 p4 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
-xln4 0 n4 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
-xlp5 0 p5 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
-xln5 0 n5 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
-xlp6 0 p6 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
-xln6 0 n6 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
-xlp7 0 p7 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
-xln7 0 n7 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
-xlb0 0 p0 0 0 sg13_lv_nmos w=0.9u l=0.13u
-xlb1 0 n0 0 0 sg13_lv_nmos w=0.9u l=0.13u
+* next-stage loads
+xloads p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 ring_loads
 
 .ic v(p0)=0 v(n0)={vdd}
 

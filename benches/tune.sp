@@ -1,8 +1,6 @@
 * tune bench: tuning curve of the ring through tune_net, seven DC inputs
 .include spice/ring8.sp
-.include spice/sense_bank.sp
-.include spice/bank_route.sp
-.include spice/slice.sp
+.include benches/ring_loads.sp
 
 * supply and input
 vdd vdd 0 {vdd}
@@ -10,12 +8,12 @@ vdd vdd 0 {vdd}
 vsrc src 0 {vin_dc}
 rsrc src vin 500
 
-* whole slice, so that the ring carries its real loads, clock running
-vclk clk_src 0 pulse(0 {vdd} 4n 100p 100p 3.9n 8n)
-rclk clk_src clk 50
-xs vin clk f0 f1 f2 f3 f4 f5 f6 f7 ca1 ca2 ca3 ca4 cb1 cb2 cb3 cb4 vdd 0 slice
+* network, ring and the next stage's input devices
+xtune vin vtune 0 tune_net
+xring p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vdd vtune ring8
+xloads p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 ring_loads
 
-.ic v(xs.p0)=0 v(xs.n0)={vdd}
+.ic v(p0)=0 v(n0)={vdd}
 
 .control
 set wr_singlescale
@@ -27,14 +25,14 @@ foreach step 0 1 2 3 4 5 6
   let vnow = inputs[$step]
   alterparam vin_dc=$&vnow
   reset
-  save v(xs.p0) v(xs.p1) v(xs.p2) v(xs.p3) v(xs.p4) v(xs.p5) v(xs.p6) v(xs.p7) v(xs.n0) v(xs.n1) v(xs.n2) v(xs.n3) v(xs.n4) v(xs.n5) v(xs.n6) v(xs.n7) v(xs.vtune) i(vdd)
+  save v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(vtune) i(vdd)
   tran 10p $&tstop 0 uic
-  wrdata tune_$step v(xs.p0) v(xs.p1) v(xs.p2) v(xs.p3) v(xs.p4) v(xs.p5) v(xs.p6) v(xs.p7) v(xs.n0) v(xs.n1) v(xs.n2) v(xs.n3) v(xs.n4) v(xs.n5) v(xs.n6) v(xs.n7) v(xs.vtune) i(vdd)
+  wrdata tune_$step v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(vtune) i(vdd)
   echo "step $step vin $&vnow tstop $&tstop"
 
   * next window: 14 periods of this step, stretched for the slower step
-  meas tran tfirst when v(xs.p0)=v(xs.n0) cross=5
-  meas tran tfifth when v(xs.p0)=v(xs.n0) cross=13
+  meas tran tfirst when v(p0)=v(n0) cross=5
+  meas tran tfifth when v(p0)=v(n0) cross=13
   let tstop = 4n + 14*(tfifth-tfirst)/4*1.8
 end
 .endc

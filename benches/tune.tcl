@@ -19,8 +19,8 @@ set running  1
 foreach step {0 1 2 3 4 5 6} name $names {
     set table [measure::read_table [file join $folder tune_$step]]
     set times [measure::column $table time]
-    set p [lmap k {0 1 2 3 4 5 6 7} {measure::column $table v(xs.p$k)}]
-    set n [lmap k {0 1 2 3 4 5 6 7} {measure::column $table v(xs.n$k)}]
+    set p [lmap k {0 1 2 3 4 5 6 7} {measure::column $table v(p$k)}]
+    set n [lmap k {0 1 2 3 4 5 6 7} {measure::column $table v(n$k)}]
     set t1 [lindex $times end]
     set check [measure::ring_check $times $p $n $warmup $t1 $least]
     puts "step $name: [dict get $check cycles] cycles, [dict get $check bad_cycles] bad"
@@ -38,7 +38,7 @@ foreach step {0 1 2 3 4 5 6} name $names {
     set f [expr {([llength $falls] - 1) / ([lindex $falls end] - [lindex $falls 0])}]
     dict set frequency $name $f
 
-    set vtune [measure::time_average $times [measure::column $table v(xs.vtune)] $warmup $t1]
+    set vtune [measure::time_average $times [measure::column $table v(vtune)] $warmup $t1]
     puts [format "f_%s_ghz = %.4f" $name [expr {$f / 1e9}]]
     puts [format "vtune_%s_v = %.4f" $name $vtune]
     if {$name eq "0p80"} {

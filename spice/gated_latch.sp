@@ -9,10 +9,13 @@
 * falling output one gate after en instead of three. The holding PMOS of the
 * output gates is kept small so that these stacks win at once.
 *
-* The holding PMOS of q is three times that of qb on purpose. Every NAND
-* output rises with the supply at power-up, and a balanced latch settles near
-* its metastable point, which lies below threshold at the slow corners and
-* takes periods to resolve. The imbalance makes the latch come up with q high.
+* The holding PMOS of q is about three times as strong as that of qb on
+* purpose. Every NAND output rises with the supply at power-up, and a
+* balanced latch settles near its metastable point, which lies below
+* threshold at the slow corners and takes periods to resolve. The imbalance
+* makes the latch come up with q high. It is set by the length of the qb
+* device, so that the q device stays at minimum width and does not slow the
+* falling q.
 
 .subckt gated_latch d db en q qb vdd vss
 
@@ -32,18 +35,18 @@ xnr2 nr     dn     vss vss sg13_lv_nmos w=0.65u l=0.13u  $ mirror of xns2
 
 * output gates, q = nand(setb, qb) and qb = nand(resetb, q)
 xpq1 q      setb   vdd vdd sg13_lv_pmos w=2.4u  l=0.13u  $ rising output, drives the sense amplifier and route
-xpq2 q      qb     vdd vdd sg13_lv_pmos w=0.45u l=0.13u  $ three times xpb2 for a defined power-up state
+xpq2 q      qb     vdd vdd sg13_lv_pmos w=0.15u l=0.13u  $ minimum, the falling q fights it
 xnq1 q      qb     nq  vss sg13_lv_nmos w=0.35u l=0.13u  $ holds q low, the stack below does the switching
 xnq2 nq     setb   vss vss sg13_lv_nmos w=0.35u l=0.13u  $ matches xnq1
 xpb1 qb     resetb vdd vdd sg13_lv_pmos w=2.4u  l=0.13u  $ mirror of xpq1
-xpb2 qb     q      vdd vdd sg13_lv_pmos w=0.15u l=0.13u  $ minimum, only holds qb
+xpb2 qb     q      vdd vdd sg13_lv_pmos w=0.15u l=0.39u  $ three times xpq2's length for a defined power-up state
 xnb1 qb     q      nb  vss sg13_lv_nmos w=0.35u l=0.13u  $ mirror of xnq1
 xnb2 nb     resetb vss vss sg13_lv_nmos w=0.35u l=0.13u  $ mirror of xnq2
 
 * pull-down stacks, q falls on en with db high and qb on en with d high
-xdq1 q      en     dq  vss sg13_lv_nmos w=0.95u l=0.13u  $ falling output, sized against the buffer's load
-xdq2 dq     db     vss vss sg13_lv_nmos w=0.95u l=0.13u  $ matches xdq1
-xdb1 qb     en     dqb vss sg13_lv_nmos w=0.95u l=0.13u  $ mirror of xdq1
-xdb2 dqb    d      vss vss sg13_lv_nmos w=0.95u l=0.13u  $ mirror of xdq2
+xdq1 q      en     dq  vss sg13_lv_nmos w=1.1u  l=0.13u  $ falling output against the route to the bank
+xdq2 dq     db     vss vss sg13_lv_nmos w=1.1u  l=0.13u  $ matches xdq1
+xdb1 qb     en     dqb vss sg13_lv_nmos w=1.1u  l=0.13u  $ mirror of xdq1
+xdb2 dqb    d      vss vss sg13_lv_nmos w=1.1u  l=0.13u  $ mirror of xdq2
 
 .ends gated_latch

@@ -17,9 +17,11 @@ x5 p4 n4 p3 n3 p5 n5 vdd vtune delay_cell
 x6 p5 n5 p4 n4 p6 n6 vdd vtune delay_cell
 x7 p6 n6 p5 n5 p7 n7 vdd vtune delay_cell
 
-* Phase 0 drives the counter buffer, whose input pair and followers load each
+* Phase 7 drives the counter buffer, whose input pair and followers load each
 * side like a 0.9u NMOS gate. The other phases carry such a dummy, so that
 * all sixteen edges see the same load.
+xdp0 0 p0 0 0 sg13_lv_nmos w=0.9u l=0.13u
+xdn0 0 n0 0 0 sg13_lv_nmos w=0.9u l=0.13u
 xdp1 0 p1 0 0 sg13_lv_nmos w=0.9u l=0.13u
 xdn1 0 n1 0 0 sg13_lv_nmos w=0.9u l=0.13u
 xdp2 0 p2 0 0 sg13_lv_nmos w=0.9u l=0.13u
@@ -32,8 +34,6 @@ xdp5 0 p5 0 0 sg13_lv_nmos w=0.9u l=0.13u
 xdn5 0 n5 0 0 sg13_lv_nmos w=0.9u l=0.13u
 xdp6 0 p6 0 0 sg13_lv_nmos w=0.9u l=0.13u
 xdn6 0 n6 0 0 sg13_lv_nmos w=0.9u l=0.13u
-xdp7 0 p7 0 0 sg13_lv_nmos w=0.9u l=0.13u
-xdn7 0 n7 0 0 sg13_lv_nmos w=0.9u l=0.13u
 
 * estimated wire, phase to sense bank
 xwp0 p0 0 cparasitic c=1.5f

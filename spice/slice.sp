@@ -11,19 +11,24 @@
 xtune vin vtune vss tune_net
 xring p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vdd vtune ring8
 
-* coarse counter on phase 0
-xcore p0 n0 qa1 qa2 qa3 qa4 qab1 qab2 qab3 qab4
+* coarse counter
+* The buffer takes the phase one stage ahead of phase 0 (n7 leads p0), which
+* moves every counter transition one stage delay (T/16) earlier against the
+* phase-0 edge that the readout selects by. The counter still changes later
+* than that edge, so the hold margin is the buffer and latch delay less T/16.
+xcore n7 p7 qa1 qa2 qa3 qa4 qab1 qab2 qab3 qab4
 + qb1 qb2 qb3 qb4 qbb1 qbb2 qbb3 qbb4 vdd vss counter_core
 
 * counter outputs to channels 8 to 15
 xroute qa1 qa2 qa3 qa4 qab1 qab2 qab3 qab4
 + qb1 qb2 qb3 qb4 qbb1 qbb2 qbb3 qbb4 vss bank_route
 
-* sense bank: phases on channels 0 to 7, counter A on 8 to 11, B on 12 to 15
-xbank p0 p1 p2 p3 p4 p5 p6 p7 qa1 qa2 qa3 qa4 qb1 qb2 qb3 qb4
-+ n0 n1 n2 n3 n4 n5 n6 n7 qab1 qab2 qab3 qab4 qbb1 qbb2 qbb3 qbb4
+* sense bank: phases on channels 0 to 7, then the counter bits from bit 1
+* of B on channel 8 to bit 4 of A on channel 15, so bit 1 has the shortest route
+xbank p0 p1 p2 p3 p4 p5 p6 p7 qb1 qa1 qb2 qa2 qb3 qa3 qb4 qa4
++ n0 n1 n2 n3 n4 n5 n6 n7 qbb1 qab1 qbb2 qab2 qbb3 qab3 qbb4 qab4
 + clk
-+ f0 f1 f2 f3 f4 f5 f6 f7 ca1 ca2 ca3 ca4 cb1 cb2 cb3 cb4
++ f0 f1 f2 f3 f4 f5 f6 f7 cb1 ca1 cb2 ca2 cb3 ca3 cb4 ca4
 + vdd vss sense_bank
 
 * readout input load estimate, 20 um of wire and a register input

@@ -8,7 +8,8 @@ package provide measure 1.0
 namespace eval measure {
     namespace export read_table column window value_at difference \
         crossings ring_check slips code_error power_mw settle_fraction \
-        start_time ring_phase sample_codes decision_errors worst median mean
+        start_time ring_phase sample_codes decision_errors sample_errors worst \
+        median mean
 }
 
 # =============================================================================
@@ -85,6 +86,10 @@ proc measure::Window {procedure times t0 t1} {
 # =============================================================================
 # Helpers on sampled data
 # =============================================================================
+
+proc measure::Nanoseconds {t} {
+    format "%.3f ns" [expr {$t * 1e9}]
+}
 
 # Index i with times(i) <= t < times(i+1), by bisection
 proc measure::Index {times t} {
@@ -444,15 +449,19 @@ proc measure::start_time {times phase_v t_supply tolerance} {
 # Counter
 # =============================================================================
 
-# Worst time, as a share of period, from a crossing of edge_v to the instant
-# after which the differential bit stays within 10% of the value it holds
-# at the next crossing
-proc measure::settle_fraction {times edge_v bit_v bit_vb t0 t1 period} {
-    Positive settle_fraction period $period
+# Worst settling of a differential bit after the crossings of edge_v of one
+# kind, as a share of the time to the next crossing of that kind. Between
+# the two the bit must change sign exactly once, and its final level is the
+# one it holds at the second crossing.
+proc measure::settle_fraction {times edge_v bit_v bit_vb t0 t1 kind} {
+    if {$kind ni {rise fall}} {
+        Fail settle_fraction "kind must be rise or fall, not \"$kind\""
+    }
     Series settle_fraction $times $edge_v $bit_v $bit_vb
     Window settle_fraction $times $t0 $t1
     set bit   [difference $bit_v $bit_vb]
-    set edges [Crossings $times $edge_v 0.0 both]
+    set edges [Crossings $times $edge_v 0.0 $kind]
+    set flips [Crossings $times $bit 0.0 both]
 
     set worst {}
     for {set e 0} {$e < [llength $edges]} {incr e} {
@@ -461,13 +470,24 @@ proc measure::settle_fraction {times edge_v bit_v bit_vb t0 t1 period} {
             continue
         }
         if {$e + 1 >= [llength $edges]} {
-            Fail settle_fraction "no crossing follows the one at $start"
+            Fail settle_fraction "no $kind crossing follows the one at [Nanoseconds $start]"
         }
-        set stop  [lindex $edges $e+1]
-        set final [At $times $bit $stop]
-        set band  [expr {0.1 * abs($final)}]
+        set stop [lindex $edges $e+1]
+
+        # exactly one transition between the two crossings
+        set count 0
+        foreach flip $flips {
+            if {$flip > $start && $flip < $stop} {
+                incr count
+            }
+        }
+        if {$count != 1} {
+            Fail settle_fraction "bit changes sign $count times between the $kind crossings at [Nanoseconds $start] and [Nanoseconds $stop]"
+        }
 
         # last excursion outside the band, searched backwards from the stop
+        set final [At $times $bit $stop]
+        set band  [expr {0.1 * abs($final)}]
         set settled $start
         set tb $stop
         set vb $final
@@ -489,10 +509,10 @@ proc measure::settle_fraction {times edge_v bit_v bit_vb t0 t1 period} {
             set tb $ta
             set vb $va
         }
-        lappend worst [expr {($settled - $start) / $period}]
+        lappend worst [expr {($settled - $start) / ($stop - $start)}]
     }
     if {![llength $worst]} {
-        Fail settle_fraction "no crossing in \[$t0, $t1\]"
+        Fail settle_fraction "no $kind crossing in \[$t0, $t1\]"
     }
     worst $worst
 }
@@ -639,6 +659,27 @@ proc measure::decision_errors {readout_codes reference_codes} {
         }
     }
     dict create errors $errors margin [expr {1.0 - $largest}] offset $offset
+}
+
+# Each first difference d(k) of the readout against the ring's own phase
+# advance between its two sampling instants, phases holding one more entry
+# than codes. A difference of more than one code, modulo 256, is an error.
+proc measure::sample_errors {codes phases} {
+    set count [Numbers sample_errors codes $codes 1]
+    Numbers sample_errors phases $phases 2
+    if {[llength $phases] != $count + 1} {
+        Fail sample_errors "$count codes need [expr {$count + 1}] phases, not [llength $phases]"
+    }
+    set errors 0
+    set largest 0.0
+    foreach code $codes before [lrange $phases 0 end-1] after [lrange $phases 1 end] {
+        set residual [expr {fmod(fmod($code - ($after - $before), 256.0) + 384.0, 256.0) - 128.0}]
+        set largest  [expr {max($largest, abs($residual))}]
+        if {abs($residual) > 1.0} {
+            incr errors
+        }
+    }
+    dict create errors $errors margin [expr {1.0 - $largest}]
 }
 
 # =============================================================================

@@ -1,4 +1,4 @@
-* startup bench: ring start-up from a symmetric power-up, and restart after an input excursion
+* startup bench: ring start-up from a symmetric power-up, and restart after the input has stopped it
 .include spice/ring8.sp
 
 * supply ramp, 0 to vdd in 5 ns
@@ -6,8 +6,9 @@
 .param tramp=5n
 vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 
-* input: 0.8 V, then an excursion to vdd and back
-.param texc=70n thold=10n tedge=2n
+* input: 0.8 V, then held at vdd for 20 periods of the slowest corner's ring
+* at 0.8 V (3.56 ns at slow_cold), and back
+.param texc=100n thold=80n tedge=2n
 vsrc src 0 dc 0.8 pwl(0 0.8 {texc} 0.8 {texc+tedge} {vdd} {texc+tedge+thold} {vdd} {texc+2*tedge+thold} 0.8)
 
 * one copy: source resistance, network, ring, loads and noise currents
@@ -40,9 +41,7 @@ xlb1 0 n0 0 0 sg13_lv_nmos w=0.9u l=0.13u
 
 * device noise stand-in
 * Devices are silent in transient, so seeded Gaussian currents are injected
-* on every phase node. sigma is set from .noise of this circuit at its
-* symmetric operating point (white density at 1 GHz over the 25 GHz that a
-* 20 ps update carries, several times the ring's own bandwidth).
+* on every phase node, updated every tnoise.
 inp0 0 p0 dc 0 trrandom(2 {tnoise} 0 {sigma} 0)
 inn0 0 n0 dc 0 trrandom(2 {tnoise} 0 {sigma} 0)
 inp1 0 p1 dc 0 trrandom(2 {tnoise} 0 {sigma} 0)
@@ -59,8 +58,6 @@ inp6 0 p6 dc 0 trrandom(2 {tnoise} 0 {sigma} 0)
 inn6 0 n6 dc 0 trrandom(2 {tnoise} 0 {sigma} 0)
 inp7 0 p7 dc 0 trrandom(2 {tnoise} 0 {sigma} 0)
 inn7 0 n7 dc 0 trrandom(2 {tnoise} 0 {sigma} 0)
-
-
 .ends start_copy
 
 .param sigma=0 tnoise=20p
@@ -79,20 +76,25 @@ set wr_vecnames
 option numdgt=6
 
 * noise sizing at the powered, symmetric operating point
+* The .noise figure is the whole ring's noise referred to one phase node.
+* Sixteen independent sources of equal transimpedance to that node give the
+* same noise there with a quarter of its sigma each. This is an estimate,
+* since devices are silent in transient and the transimpedances differ.
 noise v(a_p0) inoise dec 20 1e8 1e10
 let density = noise1.inoise_spectrum[20]
-let level = density*sqrt(1/(2*20e-12))
+let level = density*sqrt(1/(2*20e-12))/sqrt(16)
 echo "noise_density_pa_rthz = $&density"
 alterparam sigma = $&level
 echo "noise_sigma_a = $&level"
 
-* power-up from a discharged circuit, then the excursion
+* power-up from a discharged circuit, the hold at vdd and the return
 reset
-save v(vdd) v(src) v(a_p0) v(a_n0) v(xa.p1) v(xa.p2) v(xa.p3) v(xa.p4) v(xa.p5) v(xa.p6) v(xa.p7) v(xa.n1) v(xa.n2) v(xa.n3) v(xa.n4) v(xa.n5) v(xa.n6) v(xa.n7) v(a_vtune) v(b_p0) v(b_n0) v(xb.p1) v(xb.p2) v(xb.p3) v(xb.p4) v(xb.p5) v(xb.p6) v(xb.p7) v(xb.n1) v(xb.n2) v(xb.n3) v(xb.n4) v(xb.n5) v(xb.n6) v(xb.n7) v(b_vtune) v(c_p0) v(c_n0) v(xc.p1) v(xc.p2) v(xc.p3) v(xc.p4) v(xc.p5) v(xc.p6) v(xc.p7) v(xc.n1) v(xc.n2) v(xc.n3) v(xc.n4) v(xc.n5) v(xc.n6) v(xc.n7) v(c_vtune)
-tran 10p 160n 0 uic
+option reltol=1e-3
+save v(a_p0) v(a_n0) v(xa.p1) v(xa.p2) v(xa.p3) v(xa.p4) v(xa.p5) v(xa.p6) v(xa.p7) v(xa.n1) v(xa.n2) v(xa.n3) v(xa.n4) v(xa.n5) v(xa.n6) v(xa.n7) v(b_p0) v(b_n0) v(xb.p1) v(xb.p2) v(xb.p3) v(xb.p4) v(xb.p5) v(xb.p6) v(xb.p7) v(xb.n1) v(xb.n2) v(xb.n3) v(xb.n4) v(xb.n5) v(xb.n6) v(xb.n7) v(c_p0) v(c_n0) v(xc.p1) v(xc.p2) v(xc.p3) v(xc.p4) v(xc.p5) v(xc.p6) v(xc.p7) v(xc.n1) v(xc.n2) v(xc.n3) v(xc.n4) v(xc.n5) v(xc.n6) v(xc.n7)
+tran 20p 270n 0 uic
 linearize
-wrdata startup_a v(vdd) v(src) v(a_p0) v(a_n0) v(xa.p1) v(xa.p2) v(xa.p3) v(xa.p4) v(xa.p5) v(xa.p6) v(xa.p7) v(xa.n1) v(xa.n2) v(xa.n3) v(xa.n4) v(xa.n5) v(xa.n6) v(xa.n7) v(a_vtune)
-wrdata startup_b v(vdd) v(src) v(b_p0) v(b_n0) v(xb.p1) v(xb.p2) v(xb.p3) v(xb.p4) v(xb.p5) v(xb.p6) v(xb.p7) v(xb.n1) v(xb.n2) v(xb.n3) v(xb.n4) v(xb.n5) v(xb.n6) v(xb.n7) v(b_vtune)
-wrdata startup_c v(vdd) v(src) v(c_p0) v(c_n0) v(xc.p1) v(xc.p2) v(xc.p3) v(xc.p4) v(xc.p5) v(xc.p6) v(xc.p7) v(xc.n1) v(xc.n2) v(xc.n3) v(xc.n4) v(xc.n5) v(xc.n6) v(xc.n7) v(c_vtune)
+wrdata startup_a v(a_p0) v(a_n0) v(xa.p1) v(xa.p2) v(xa.p3) v(xa.p4) v(xa.p5) v(xa.p6) v(xa.p7) v(xa.n1) v(xa.n2) v(xa.n3) v(xa.n4) v(xa.n5) v(xa.n6) v(xa.n7)
+wrdata startup_b v(b_p0) v(b_n0) v(xb.p1) v(xb.p2) v(xb.p3) v(xb.p4) v(xb.p5) v(xb.p6) v(xb.p7) v(xb.n1) v(xb.n2) v(xb.n3) v(xb.n4) v(xb.n5) v(xb.n6) v(xb.n7)
+wrdata startup_c v(c_p0) v(c_n0) v(xc.p1) v(xc.p2) v(xc.p3) v(xc.p4) v(xc.p5) v(xc.p6) v(xc.p7) v(xc.n1) v(xc.n2) v(xc.n3) v(xc.n4) v(xc.n5) v(xc.n6) v(xc.n7)
 .endc
 .end

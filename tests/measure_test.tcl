@@ -370,46 +370,91 @@ test start_time-6 {tolerance of zero} -returnCodes error -match glob -body {
 # settle_fraction
 # =============================================================================
 
-# Phase 0 crosses zero at 1, 2, 3 and 4 ns (period 2 ns). The bit toggles
-# after the crossings at 1 and 3 ns and holds after the one at 2 ns.
+# Phase 0 rises through zero at 1, 3, 5 and 7 ns and falls at 2, 4 and 6 ns.
+# A ramp of 0.3 ns from -0.6 to 0.6 enters the 10% band 0.285 ns after it
+# starts.
 set grid {}
-for {set i 0} {$i <= 4500} {incr i} {
+for {set i 0} {$i <= 7500} {incr i} {
     lappend grid [expr {$i * 1e-12}]
 }
 set pi [expr {acos(-1.0)}]
 set edge [lmap t $grid {expr {sin($pi * ($t - 1e-9) / 1e-9)}}]
 
-foreach {name lengths} {1 {0.3e-9 0.4e-9} 2 {0.4e-9 0.3e-9}} {
-    test settle_fraction-$name "ramps of $lengths, worst of two" -match approx -body {
-        set bit [ramps $grid {1e-9 3e-9} $lengths {-0.6 0.6 -0.6}]
-        set bit_v  [lmap b $bit {expr {0.6 + $b / 2.0}}]
-        set bit_vb [lmap b $bit {expr {0.6 - $b / 2.0}}]
-        measure::settle_fraction $grid $edge $bit_v $bit_vb 0.5e-9 3.5e-9 2e-9
+proc settle {starts lengths levels t0 t1 kind} {
+    set bit [ramps $::grid $starts $lengths $levels]
+    set bit_v  [lmap b $bit {expr {0.6 + $b / 2.0}}]
+    set bit_vb [lmap b $bit {expr {0.6 - $b / 2.0}}]
+    measure::settle_fraction $::grid $::edge $bit_v $bit_vb $t0 $t1 $kind
+}
+
+test settle_fraction-1 {one ramp after a rising crossing} -match approx -body {
+    settle {1e-9} {0.3e-9} {-0.6 0.6} 0.5e-9 1.5e-9 rise
+} -result {0.1425 1e-9}
+
+foreach {name lengths} {
+    2 {0.3e-9 0.4e-9 0.3e-9}
+    3 {0.4e-9 0.3e-9 0.3e-9}
+    4 {0.3e-9 0.3e-9 0.4e-9}
+} {
+    test settle_fraction-$name "ramps of $lengths, worst of three" -match approx -body {
+        settle {1e-9 3e-9 5e-9} $lengths {-0.6 0.6 -0.6 0.6} 0.5e-9 5.5e-9 rise
     } -result {0.19 1e-9}
 }
 
-test settle_fraction-3 {one ramp, measured from its own crossing} -match approx -body {
-    set bit [ramps $grid {1e-9} {0.3e-9} {-0.6 0.6}]
-    set bit_v  [lmap b $bit {expr {0.6 + $b / 2.0}}]
-    set bit_vb [lmap b $bit {expr {0.6 - $b / 2.0}}]
-    measure::settle_fraction $grid $edge $bit_v $bit_vb 0.5e-9 3.5e-9 2e-9
-} -result {0.1425 1e-9}
+# The final level is taken a whole period on, so a bit that moves only
+# 0.9 ns after its crossing reads late instead of settled.
+test settle_fraction-5 {bit settling 0.6 T late} -match approx -body {
+    settle {1.9e-9} {0.3e-9} {-0.6 0.6} 0.5e-9 1.5e-9 rise
+} -result {0.5925 1e-9}
 
-test settle_fraction-4 {no crossing in the window} -returnCodes error -match glob -body {
-    set bit [lrepeat [llength $grid] 0.6]
-    measure::settle_fraction $grid $edge $bit $bit 1.2e-9 1.8e-9 2e-9
-} -result {*no crossing in*}
+test settle_fraction-6 {falling crossings} -match approx -body {
+    settle {2e-9 4e-9} {0.3e-9 0.4e-9} {0.6 -0.6 0.6} 1.5e-9 4.5e-9 fall
+} -result {0.19 1e-9}
 
-test settle_fraction-5 {last crossing has no successor} -returnCodes error \
+# A bit that toggles after falling crossings, timed from rising ones, still
+# changes sign once a period, so it gives a figure, which reads about 0.64 T
+# instead of 0.14 T and fails a 0.40 T limit.
+test settle_fraction-7 {swapped edges read late} -match approx -body {
+    settle {2e-9 4e-9} {0.3e-9 0.3e-9} {-0.6 0.6 -0.6} 0.5e-9 3.5e-9 rise
+} -result {0.6425 1e-9}
+
+test settle_fraction-8 {stuck bit} -returnCodes error -match glob -body {
+    settle {} {} {0.6} 0.5e-9 3.5e-9 rise
+} -result {*bit changes sign 0 times between the rise crossings at 1.000 ns and 3.000 ns}
+
+test settle_fraction-9 {bit that toggles at half the rate} -returnCodes error \
     -match glob -body {
-    set bit [lrepeat [llength $grid] 0.6]
-    measure::settle_fraction $grid $edge $bit $bit 3.5e-9 4.5e-9 2e-9
-} -result {*no crossing follows*}
+    settle {1e-9} {0.3e-9} {-0.6 0.6} 0.5e-9 3.5e-9 rise
+} -result {*bit changes sign 0 times between the rise crossings at 3.000 ns and 5.000 ns}
 
-test settle_fraction-6 {period of zero} -returnCodes error -match glob -body {
-    set bit [lrepeat [llength $grid] 0.6]
-    measure::settle_fraction $grid $edge $bit $bit 0.5e-9 3.5e-9 0
-} -result {*period must be a positive number*}
+test settle_fraction-10 {glitch adds two transitions} -returnCodes error \
+    -match glob -body {
+    settle {1e-9 2e-9 2.2e-9} {0.3e-9 0.1e-9 0.1e-9} {-0.6 0.6 -0.6 0.6} \
+        0.5e-9 1.5e-9 rise
+} -result {*bit changes sign 3 times*}
+
+test settle_fraction-11 {no crossing in the window} -returnCodes error -match glob -body {
+    settle {1e-9} {0.3e-9} {-0.6 0.6} 1.2e-9 1.8e-9 rise
+} -result {*no rise crossing in*}
+
+test settle_fraction-12 {last crossing has no successor} -returnCodes error \
+    -match glob -body {
+    settle {7e-9} {0.3e-9} {-0.6 0.6} 6.5e-9 7.2e-9 rise
+} -result {*no rise crossing follows the one at*}
+
+test settle_fraction-13 {kind other than rise or fall} -returnCodes error -match glob -body {
+    settle {1e-9} {0.3e-9} {-0.6 0.6} 0.5e-9 1.5e-9 both
+} -result {*kind must be rise or fall*}
+
+test settle_fraction-14 {garbled bit} -returnCodes error -match glob -body {
+    set bit [lreplace [lrepeat [llength $grid] 0.6] 100 100 0.6V]
+    measure::settle_fraction $grid $edge $bit $bit 0.5e-9 1.5e-9 rise
+} -result {*not a number}
+
+test settle_fraction-15 {missing complement} -returnCodes error -match glob -body {
+    measure::settle_fraction $grid $edge [lrepeat [llength $grid] 0.6] {} \
+        0.5e-9 1.5e-9 rise
+} -result {*0 values against 7501 times}
 
 # =============================================================================
 # slips
@@ -545,6 +590,83 @@ test decision_errors-10 {lengths differ} -returnCodes error -match glob -body {
 test decision_errors-11 {no samples} -returnCodes error -match glob -body {
     measure::decision_errors {} {}
 } -result {*0 values, at least 1 needed}
+
+# =============================================================================
+# sample_errors
+# =============================================================================
+
+# Ring advancing 108.65 codes a sample, as at mid-scale, read by a readout
+# whose amplifiers sample 0.4 code later than the reference instants. The
+# readout's d(k) are the differences of its samples modulo 256.
+proc phase_record {{fine 1} {index -1} {extra 0}} {
+    set phases {}
+    set samples {}
+    for {set k 0} {$k <= 16} {incr k} {
+        set theta [expr {1000.3 + 108.65 * $k}]
+        lappend phases [expr {int(floor($theta))}]
+        set sample [expr {int(floor($theta + 0.4))}]
+        if {!$fine} {
+            set sample [expr {16 * ($sample / 16)}]
+        }
+        if {$k == $index} {
+            incr sample $extra
+        }
+        lappend samples $sample
+    }
+    set codes [lmap a [lrange $samples 0 end-1] b [lrange $samples 1 end] {
+        expr {($b - $a) % 256}
+    }]
+    list $codes $phases
+}
+
+test sample_errors-1 {clean record} -body {
+    dict get [measure::sample_errors {*}[phase_record]] errors
+} -result 0
+
+test sample_errors-2 {clean record, margin} -match approx -body {
+    dict get [measure::sample_errors {*}[phase_record]] margin
+} -result {0.0 1e-9}
+
+# The mean of the dead decode's codes is off by 0.35 codes only, under the
+# 0.5 code limit of the mean.
+test sample_errors-3 {fine decode stuck at 0} -body {
+    lassign [phase_record 0] codes phases
+    list [expr {[dict get [measure::sample_errors $codes $phases] errors] > 0}] \
+        [format %.4f [expr {abs([measure::mean $codes] - 108.65)}]]
+} -result {1 0.3500}
+
+test sample_errors-4 {slip of 16 codes at sample 8} -body {
+    dict get [measure::sample_errors {*}[phase_record 1 8 16]] errors
+} -result 2
+
+test sample_errors-5 {slip of -16 codes at the last sample} -body {
+    dict get [measure::sample_errors {*}[phase_record 1 16 -16]] errors
+} -result 1
+
+test sample_errors-6 {one sample a code late is legal} -body {
+    dict get [measure::sample_errors {*}[phase_record 1 5 1]] errors
+} -result 0
+
+test sample_errors-7 {one sample two codes early} -body {
+    dict get [measure::sample_errors {*}[phase_record 1 5 -2]] errors
+} -result 2
+
+test sample_errors-8 {difference through the wrap} -body {
+    dict get [measure::sample_errors {250 3} {1000 1250 1509}] errors
+} -result 0
+
+test sample_errors-9 {phase count does not match} -returnCodes error -match glob -body {
+    lassign [phase_record] codes phases
+    measure::sample_errors $codes [lrange $phases 0 end-1]
+} -result {*16 codes need 17 phases, not 16}
+
+test sample_errors-10 {no codes} -returnCodes error -match glob -body {
+    measure::sample_errors {} {0}
+} -result {*0 values, at least 1 needed}
+
+test sample_errors-11 {garbled phase} -returnCodes error -match glob -body {
+    measure::sample_errors {108 109} {0 108 2x17}
+} -result {*"2x17", not a number}
 
 # =============================================================================
 # power_mw

@@ -6,8 +6,8 @@
 .param tramp=5n
 vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 
-* input: 0.8 V, then held at vdd for 20 periods of the slowest corner's ring
-* at 0.8 V (3.56 ns at slow_cold), and back
+* input: 0.8 V, then held at vdd for 22 periods of the slowest ring at 0.8 V
+* (3.58 ns at slow_cold), and back for a restart as long as the power-up
 .param texc=100n thold=80n tedge=2n
 vsrc src 0 dc 0.8 pwl(0 0.8 {texc} 0.8 {texc+tedge} {vdd} {texc+tedge+thold} {vdd} {texc+2*tedge+thold} 0.8)
 
@@ -41,7 +41,9 @@ xlb1 0 n0 0 0 sg13_lv_nmos w=0.9u l=0.13u
 
 * device noise stand-in
 * Devices are silent in transient, so seeded Gaussian currents are injected
-* on every phase node, updated every tnoise.
+* on every phase node. They are updated every 100 ps, which keeps their
+* density flat over the ring's own band (to 1.6 GHz within 8%) while the
+* update breakpoints no longer set the time step.
 inp0 0 p0 dc 0 trrandom(2 {tnoise} 0 {sigma} 0)
 inn0 0 n0 dc 0 trrandom(2 {tnoise} 0 {sigma} 0)
 inp1 0 p1 dc 0 trrandom(2 {tnoise} 0 {sigma} 0)
@@ -60,7 +62,7 @@ inp7 0 p7 dc 0 trrandom(2 {tnoise} 0 {sigma} 0)
 inn7 0 n7 dc 0 trrandom(2 {tnoise} 0 {sigma} 0)
 .ends start_copy
 
-.param sigma=0 tnoise=20p
+.param sigma=0 tnoise=100p
 
 * three copies, each with its own noise draws
 xa src vdd a_p0 a_n0 a_vtune start_copy
@@ -79,20 +81,23 @@ option numdgt=6
 * The .noise figure is the whole ring's noise referred to one phase node.
 * Sixteen independent sources of equal transimpedance to that node give the
 * same noise there with a quarter of its sigma each. This is an estimate,
-* since devices are silent in transient and the transimpedances differ.
+* since the transimpedances from the other nodes differ.
 noise v(a_p0) inoise dec 20 1e8 1e10
 let density = noise1.inoise_spectrum[20]
-let level = density*sqrt(1/(2*20e-12))/sqrt(16)
+let level = density*sqrt(1/(2*100e-12))/sqrt(16)
 echo "noise_density_pa_rthz = $&density"
 alterparam sigma = $&level
 echo "noise_sigma_a = $&level"
 
 * power-up from a discharged circuit, the hold at vdd and the return
+* The figures are times of tens of periods and cycle counts, so the run uses
+* the default reltol and a 50 ps step limit, which moves the ring period by
+* 0.2% against a 20 ps limit. The raw points are written, without
+* interpolation onto a grid.
 reset
 option reltol=1e-3
 save v(a_p0) v(a_n0) v(xa.p1) v(xa.p2) v(xa.p3) v(xa.p4) v(xa.p5) v(xa.p6) v(xa.p7) v(xa.n1) v(xa.n2) v(xa.n3) v(xa.n4) v(xa.n5) v(xa.n6) v(xa.n7) v(b_p0) v(b_n0) v(xb.p1) v(xb.p2) v(xb.p3) v(xb.p4) v(xb.p5) v(xb.p6) v(xb.p7) v(xb.n1) v(xb.n2) v(xb.n3) v(xb.n4) v(xb.n5) v(xb.n6) v(xb.n7) v(c_p0) v(c_n0) v(xc.p1) v(xc.p2) v(xc.p3) v(xc.p4) v(xc.p5) v(xc.p6) v(xc.p7) v(xc.n1) v(xc.n2) v(xc.n3) v(xc.n4) v(xc.n5) v(xc.n6) v(xc.n7)
-tran 20p 270n 0 uic
-linearize
+tran 20p 290n 0 50p uic
 wrdata startup_a v(a_p0) v(a_n0) v(xa.p1) v(xa.p2) v(xa.p3) v(xa.p4) v(xa.p5) v(xa.p6) v(xa.p7) v(xa.n1) v(xa.n2) v(xa.n3) v(xa.n4) v(xa.n5) v(xa.n6) v(xa.n7)
 wrdata startup_b v(b_p0) v(b_n0) v(xb.p1) v(xb.p2) v(xb.p3) v(xb.p4) v(xb.p5) v(xb.p6) v(xb.p7) v(xb.n1) v(xb.n2) v(xb.n3) v(xb.n4) v(xb.n5) v(xb.n6) v(xb.n7)
 wrdata startup_c v(c_p0) v(c_n0) v(xc.p1) v(xc.p2) v(xc.p3) v(xc.p4) v(xc.p5) v(xc.p6) v(xc.p7) v(xc.n1) v(xc.n2) v(xc.n3) v(xc.n4) v(xc.n5) v(xc.n6) v(xc.n7)

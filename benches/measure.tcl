@@ -8,7 +8,7 @@ package provide measure 1.0
 namespace eval measure {
     namespace export read_table column window value_at difference \
         crossings ring_check slips code_error power_mw settle_fraction \
-        start_time ring_phase sample_codes decision_errors sample_errors worst \
+        start_time swing ring_phase sample_codes decision_errors sample_errors worst \
         median mean
 }
 
@@ -515,6 +515,19 @@ proc measure::settle_fraction {times edge_v bit_v bit_vb t0 t1 kind} {
         Fail settle_fraction "no $kind crossing in \[$t0, $t1\]"
     }
     worst $worst
+}
+
+# Largest magnitude of a waveform on [t0, t1], the ends interpolated
+proc measure::swing {times values t0 t1} {
+    Series swing $times $values
+    Window swing $times $t0 $t1
+    set largest [expr {max(abs([At $times $values $t0]), abs([At $times $values $t1]))}]
+    foreach t $times v $values {
+        if {$t > $t0 && $t < $t1} {
+            set largest [expr {max($largest, abs($v))}]
+        }
+    }
+    return $largest
 }
 
 # First instant after t0 at which the waveform has left 90% of the level it

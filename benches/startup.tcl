@@ -103,18 +103,14 @@ foreach copy {a b c} {
             lappend late_falls $t
         }
     }
-    set swing 0.0
-    foreach t $hold_times v $phase0 {
-        if {$t >= $tlow - $stop_time} {
-            set swing [expr {max($swing, abs($v))}]
-        }
-    }
+    set swing [measure::swing $hold_times $phase0 [expr {$tlow - $stop_time}] $tlow]
     set stopped [expr {![llength $last_crossings] && $swing < $stop_level}]
-    if {[llength $late_falls] >= 3} {
+    # zero crossings of a stopped phase 0 are noise, not cycles
+    if {$stopped} {
+        set frequency 0.0
+    } elseif {[llength $late_falls] >= 3} {
         set frequency [expr {([llength $late_falls] - 1)
                              / ([lindex $late_falls end] - [lindex $late_falls 0])}]
-    } elseif {$stopped} {
-        set frequency 0.0
     } else {
         set frequency {}
     }

@@ -118,6 +118,7 @@ proc ramps {times starts lengths levels} {
 }
 
 set ideal [ring [lrepeat 12 1e-9]]
+set pi_test [expr {acos(-1.0)}]
 
 # =============================================================================
 # read_table and column
@@ -365,6 +366,45 @@ test start_time-6 {tolerance of zero} -returnCodes error -match glob -body {
     lassign $startup times values
     measure::start_time $times $values 2e-9 0
 } -result {*tolerance must be a positive number*}
+
+# =============================================================================
+# swing
+# =============================================================================
+
+# A stopped phase wandering by up to 3 mV, and a running one of 0.7 V
+set wander {}
+set running {}
+set steps {}
+for {set i 0} {$i <= 400} {incr i} {
+    set t [expr {$i * 50e-12}]
+    lappend steps $t
+    lappend wander [expr {0.003 * sin(7.3 * $i) * cos(1.9 * $i)}]
+    lappend running [expr {0.7 * sin(2.0 * $pi_test * $t / 7e-9)}]
+}
+
+test swing-1 {stopped phase within 50 mV} -body {
+    expr {[measure::swing $steps $wander 0.0 20e-9] < 0.05}
+} -result 1
+
+test swing-2 {running phase, negative peak counted} -match approx -body {
+    measure::swing $steps [lmap v $running {expr {-abs($v)}}] 0.0 20e-9
+} -result {0.7 1e-3}
+
+test swing-3 {peak outside the window is left out} -match approx -body {
+    measure::swing {0 1 2 3} {0.0 0.01 0.02 0.9} 0.0 2.0
+} -result {0.02 1e-12}
+
+test swing-4 {window end interpolated} -match approx -body {
+    measure::swing {0 1 2 3} {0.0 0.01 0.02 0.9} 0.0 2.5
+} -result {0.46 1e-12}
+
+test swing-5 {garbled value} -returnCodes error -match glob -body {
+    measure::swing {0 1 2} {0 0.1mV 0} 0 2
+} -result {*not a number}
+
+test swing-6 {window beyond the record} -returnCodes error -match glob -body {
+    measure::swing {0 1 2} {0 0 0} 0 3
+} -result {*leaves the record*}
 
 # =============================================================================
 # settle_fraction

@@ -1,4 +1,4 @@
-* startup bench: ring start-up from a symmetric power-up, and restart after the input has stopped it
+* startup bench: ring start-up from a symmetric power-up, stop at vdd input and restart
 .include spice/ring8.sp
 
 * supply ramp, 0 to vdd in 5 ns
@@ -7,7 +7,8 @@
 vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 
 * input: 0.8 V, then held at vdd for 22 periods of the slowest ring at 0.8 V
-* (3.58 ns at slow_cold), and back for a restart as long as the power-up
+* (3.58 ns at slow_cold), then 0.8 V again for 106 ns, room for a restart
+* as slow as the power-up
 .param texc=100n thold=80n tedge=2n
 vsrc src 0 dc 0.8 pwl(0 0.8 {texc} 0.8 {texc+tedge} {vdd} {texc+tedge+thold} {vdd} {texc+2*tedge+thold} 0.8)
 
@@ -92,8 +93,7 @@ echo "noise_sigma_a = $&level"
 * power-up from a discharged circuit, the hold at vdd and the return
 * The figures are times of tens of periods and cycle counts, so the run uses
 * the default reltol and a 50 ps step limit, which moves the ring period by
-* 0.2% against a 20 ps limit. The raw points are written, without
-* interpolation onto a grid.
+* 0.2% against a 20 ps limit. The raw points are written, not a grid.
 reset
 option reltol=1e-3
 save v(a_p0) v(a_n0) v(xa.p1) v(xa.p2) v(xa.p3) v(xa.p4) v(xa.p5) v(xa.p6) v(xa.p7) v(xa.n1) v(xa.n2) v(xa.n3) v(xa.n4) v(xa.n5) v(xa.n6) v(xa.n7) v(b_p0) v(b_n0) v(xb.p1) v(xb.p2) v(xb.p3) v(xb.p4) v(xb.p5) v(xb.p6) v(xb.p7) v(xb.n1) v(xb.n2) v(xb.n3) v(xb.n4) v(xb.n5) v(xb.n6) v(xb.n7) v(c_p0) v(c_n0) v(xc.p1) v(xc.p2) v(xc.p3) v(xc.p4) v(xc.p5) v(xc.p6) v(xc.p7) v(xc.n1) v(xc.n2) v(xc.n3) v(xc.n4) v(xc.n5) v(xc.n6) v(xc.n7)

@@ -8,8 +8,8 @@ package provide measure 1.0
 namespace eval measure {
     namespace export read_table column window value_at difference \
         crossings ring_check slips code_error power_mw settle_fraction \
-        start_time swing ring_phase sample_codes decision_errors sample_errors worst \
-        median mean
+        start_time swing ring_phase sample_codes decision_errors \
+        sample_errors worst median mean
 }
 
 # =============================================================================

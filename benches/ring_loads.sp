@@ -25,7 +25,7 @@ xlp7 0 p7 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
 xln7 0 n7 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
 
 * counter buffer input on phase 7
-xlb0 0 p7 0 0 sg13_lv_nmos w=0.9u l=0.13u
-xlb1 0 n7 0 0 sg13_lv_nmos w=0.9u l=0.13u
+xlb0 0 p7 0 0 sg13_lv_nmos w=1.15u l=0.13u
+xlb1 0 n7 0 0 sg13_lv_nmos w=1.15u l=0.13u
 
 .ends ring_loads

@@ -1,15 +1,16 @@
 * startup bench: ring start-up from a symmetric power-up, stop at vdd input and restart
 .include spice/ring8.sp
+.include benches/ring_loads.sp
 
 * supply ramp, 0 to vdd in 5 ns
 * The DC value is the full supply, so that .noise sees the powered ring.
 .param tramp=5n
 vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 
-* input: 0.8 V, then held at vdd for 22 periods of the slowest ring at 0.8 V
-* (3.58 ns at slow_cold), then 0.8 V again for 106 ns, room for a restart
+* input: 0.8 V, then held at vdd for 20 periods of the slowest ring at 0.8 V
+* (6.2 ns at slow_cold), then 0.8 V again for 106 ns, room for a restart
 * as slow as the power-up
-.param texc=100n thold=80n tedge=2n
+.param texc=100n thold=130n tedge=2n
 vsrc src 0 dc 0.8 pwl(0 0.8 {texc} 0.8 {texc+tedge} {vdd} {texc+tedge+thold} {vdd} {texc+2*tedge+thold} 0.8)
 
 * one copy: source resistance, network, ring, loads and noise currents
@@ -19,26 +20,8 @@ rsrc src vin 500
 xtune vin vtune 0 tune_net
 xring p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vdd vtune ring8
 
-* next-stage loads: the sense amplifier input device on every phase and
-* a gate equal to the counter buffer input on phase 0, as in the slice
-xlp0 0 p0 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
-xln0 0 n0 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
-xlp1 0 p1 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
-xln1 0 n1 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
-xlp2 0 p2 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
-xln2 0 n2 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
-xlp3 0 p3 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
-xln3 0 n3 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
-xlp4 0 p4 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
-xln4 0 n4 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
-xlp5 0 p5 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
-xln5 0 n5 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
-xlp6 0 p6 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
-xln6 0 n6 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
-xlp7 0 p7 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
-xln7 0 n7 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
-xlb0 0 p0 0 0 sg13_lv_nmos w=0.9u l=0.13u
-xlb1 0 n0 0 0 sg13_lv_nmos w=0.9u l=0.13u
+* next-stage loads
+xloads p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 ring_loads
 
 * device noise stand-in
 * Devices are silent in transient, so seeded Gaussian currents are injected
@@ -97,7 +80,7 @@ echo "noise_sigma_a = $&level"
 reset
 option reltol=1e-3
 save v(a_p0) v(a_n0) v(xa.p1) v(xa.p2) v(xa.p3) v(xa.p4) v(xa.p5) v(xa.p6) v(xa.p7) v(xa.n1) v(xa.n2) v(xa.n3) v(xa.n4) v(xa.n5) v(xa.n6) v(xa.n7) v(b_p0) v(b_n0) v(xb.p1) v(xb.p2) v(xb.p3) v(xb.p4) v(xb.p5) v(xb.p6) v(xb.p7) v(xb.n1) v(xb.n2) v(xb.n3) v(xb.n4) v(xb.n5) v(xb.n6) v(xb.n7) v(c_p0) v(c_n0) v(xc.p1) v(xc.p2) v(xc.p3) v(xc.p4) v(xc.p5) v(xc.p6) v(xc.p7) v(xc.n1) v(xc.n2) v(xc.n3) v(xc.n4) v(xc.n5) v(xc.n6) v(xc.n7)
-tran 20p 290n 0 50p uic
+tran 20p 340n 0 50p uic
 wrdata startup_a v(a_p0) v(a_n0) v(xa.p1) v(xa.p2) v(xa.p3) v(xa.p4) v(xa.p5) v(xa.p6) v(xa.p7) v(xa.n1) v(xa.n2) v(xa.n3) v(xa.n4) v(xa.n5) v(xa.n6) v(xa.n7)
 wrdata startup_b v(b_p0) v(b_n0) v(xb.p1) v(xb.p2) v(xb.p3) v(xb.p4) v(xb.p5) v(xb.p6) v(xb.p7) v(xb.n1) v(xb.n2) v(xb.n3) v(xb.n4) v(xb.n5) v(xb.n6) v(xb.n7)
 wrdata startup_c v(c_p0) v(c_n0) v(xc.p1) v(xc.p2) v(xc.p3) v(xc.p4) v(xc.p5) v(xc.p6) v(xc.p7) v(xc.n1) v(xc.n2) v(xc.n3) v(xc.n4) v(xc.n5) v(xc.n6) v(xc.n7)

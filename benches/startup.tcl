@@ -13,7 +13,7 @@ set folder $env(SIGNOFF_DIR)
 set tramp   5e-9
 set texc    100e-9
 set tedge   2e-9
-set thold   80e-9
+set thold   130e-9
 set tsupply [expr {0.9 * $tramp}]
 set thigh   [expr {$texc + $tedge}]
 set tlow    [expr {$thigh + $thold}]

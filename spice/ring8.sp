@@ -18,22 +18,26 @@ x6 p5 n5 p4 n4 p6 n6 vdd vtune delay_cell
 x7 p6 n6 p5 n5 p7 n7 vdd vtune delay_cell
 
 * Phase 7 drives the counter buffer, whose input pair and followers load each
-* side like a 0.9u NMOS gate. The other phases carry such a dummy, so that
-* all sixteen edges see the same load.
-xdp0 0 p0 0 0 sg13_lv_nmos w=0.9u l=0.13u
-xdn0 0 n0 0 0 sg13_lv_nmos w=0.9u l=0.13u
-xdp1 0 p1 0 0 sg13_lv_nmos w=0.9u l=0.13u
-xdn1 0 n1 0 0 sg13_lv_nmos w=0.9u l=0.13u
-xdp2 0 p2 0 0 sg13_lv_nmos w=0.9u l=0.13u
-xdn2 0 n2 0 0 sg13_lv_nmos w=0.9u l=0.13u
-xdp3 0 p3 0 0 sg13_lv_nmos w=0.9u l=0.13u
-xdn3 0 n3 0 0 sg13_lv_nmos w=0.9u l=0.13u
-xdp4 0 p4 0 0 sg13_lv_nmos w=0.9u l=0.13u
-xdn4 0 n4 0 0 sg13_lv_nmos w=0.9u l=0.13u
-xdp5 0 p5 0 0 sg13_lv_nmos w=0.9u l=0.13u
-xdn5 0 n5 0 0 sg13_lv_nmos w=0.9u l=0.13u
-xdp6 0 p6 0 0 sg13_lv_nmos w=0.9u l=0.13u
-xdn6 0 n6 0 0 sg13_lv_nmos w=0.9u l=0.13u
+* side like a 1.15u NMOS gate. The other phases carry such a dummy, so that
+* all sixteen edges see the same load. Phase 3 carries the start aid's
+* detector gates (0.3u) and a smaller dummy.
+xdp0 0 p0 0 0 sg13_lv_nmos w=1.15u l=0.13u
+xdn0 0 n0 0 0 sg13_lv_nmos w=1.15u l=0.13u
+xdp1 0 p1 0 0 sg13_lv_nmos w=1.15u l=0.13u
+xdn1 0 n1 0 0 sg13_lv_nmos w=1.15u l=0.13u
+xdp2 0 p2 0 0 sg13_lv_nmos w=1.15u l=0.13u
+xdn2 0 n2 0 0 sg13_lv_nmos w=1.15u l=0.13u
+xdp3 0 p3 0 0 sg13_lv_nmos w=0.85u l=0.13u
+xdn3 0 n3 0 0 sg13_lv_nmos w=0.85u l=0.13u
+xdp4 0 p4 0 0 sg13_lv_nmos w=1.15u l=0.13u
+xdn4 0 n4 0 0 sg13_lv_nmos w=1.15u l=0.13u
+xdp5 0 p5 0 0 sg13_lv_nmos w=1.15u l=0.13u
+xdn5 0 n5 0 0 sg13_lv_nmos w=1.15u l=0.13u
+xdp6 0 p6 0 0 sg13_lv_nmos w=1.15u l=0.13u
+xdn6 0 n6 0 0 sg13_lv_nmos w=1.15u l=0.13u
+
+* start aid
+xaid p3 n3 vdd vtune 0 start_aid
 
 * estimated wire, phase to sense bank
 xwp0 p0 0 cparasitic c=1.5f

@@ -3,8 +3,9 @@
 * =============================================================================
 * The 500 ohm source impedance of the input is part of Rconn, so 300 ohm is
 * drawn for an Rconn of 800 ohm. The network gain Rgnd / (Rconn + Rgnd) is
-* held near 0.35 so that a stopped ring sits at 0.28 V or less at 0.8 V input
-* in the slow cold corner, where it must still start.
+* 0.41, which gives the tuning range at ss, 1.08 V, 125 C. A stopped ring
+* then sits near 0.34 V at 0.8 V input, too deep below threshold at ss,
+* -40 C to start from noise in time, so start_aid kicks it.
 
 .subckt tune_net vin vtune vss
 
@@ -12,5 +13,5 @@
 xrconn vin   vtune vss rppd w=2u l=2.04u  $ 300 ohm; 2 um wide so contacts stay under 12% of it
 
 * Rgnd
-xrgnd  vtune vss   vss rppd w=2u l=2.82u  $ 400 ohm; same width, so both track
+xrgnd  vtune vss   vss rppd w=2u l=4.07u  $ 560 ohm; same width, so both track
 .ends tune_net

@@ -7,32 +7,32 @@ source [file join [file dirname [info script]] slice_codes.tcl]
 set vdd $env(SIGNOFF_VDD)
 set table [measure::read_table [file join $env(SIGNOFF_DIR) mc_wave]]
 set times [measure::column $table time]
-if {![slice_ring_ok $table 6e-9 [lindex $times end] 30]} {
+if {![slice_ring_ok $table 2e-9 [lindex $times end] 20]} {
     puts "ring out of fundamental order or stopped: no figure"
     exit 0
 }
 
 # instants at the phase-0 amplifier's clock pin
 set pin [measure::crossings $times [measure::column $table v(xs.xbank.clk0)] [expr {$vdd / 2.0}] rise]
-if {[llength $pin] != 23} {
-    puts "[llength $pin] clock edges at the amplifier, 23 expected: no figure"
+if {[llength $pin] != 20} {
+    puts "[llength $pin] clock edges at the amplifier, 20 expected: no figure"
     exit 0
 }
-foreach ta [lrange $pin 3 18] tb [lrange $pin 4 19] {
+foreach ta [lrange $pin 0 16] tb [lrange $pin 1 17] {
     if {$tb - $ta < 2e-9} {
         puts "instants [format %.3f [expr {$ta * 1e9}]] and [format %.3f [expr {$tb * 1e9}]] ns closer than 2 ns: no figure"
         exit 0
     }
 }
 
-# readout: the code of period m is s(m-2) - s(m-3), so s(4)..s(19) follow
-# from periods 6..21 relative to s(3), the last sample before the scored ones
+# readout: the code of period m is s(m-2) - s(m-3), so s(1)..s(16) follow
+# from periods 3..18 relative to s(0), the base sample
 set bits [lmap b {7 6 5 4 3 2 1 0} {measure::column $table v(c$b)}]
 set samples [measure::sample_codes $times [measure::column $table v(clk)] $vdd \
                  $bits [measure::column $table v(valid)]]
 set readout {}
 set sum 0
-for {set m 6} {$m <= 21} {incr m} {
+for {set m 3} {$m <= 18} {incr m} {
     lassign [lindex $samples $m] t code valid
     if {!$valid} {
         puts "code of period $m not valid: no figure"
@@ -68,7 +68,7 @@ foreach a {old new} {
         set offset($a,$half) {}
     }
 }
-foreach t [lrange $pin 4 19] next [lrange $pin 5 20] {
+foreach t [lrange $pin 1 16] next [lrange $pin 2 17] {
     set nearest {}
     foreach edge $edges {
         if {$nearest eq {} || abs([lindex $edge 0] - $t) < abs([lindex $nearest 0] - $t)} {
@@ -80,7 +80,7 @@ foreach t [lrange $pin 4 19] next [lrange $pin 5 20] {
     set read [expr {($half eq "a") == $level ? "new" : "old"}]
     incr count($read,$half)
     lappend offset($read,$half) [expr {$t - $edge}]
-    lappend offsets [format %.4f [expr {($t - $edge) / $period}]]
+    lappend offsets [format %.1f [expr {($t - $edge) * 1e12}]]
     lappend reads $read
     if {$read eq "old"} {
         set leave [measure::leave_time $times [set bit_$half] $edge]
@@ -91,8 +91,8 @@ foreach t [lrange $pin 4 19] next [lrange $pin 5 20] {
         lappend holds [expr {$leave - $t}]
     }
 }
-puts "offset from edge, periods: $offsets"
-puts "phase-0 reading:           $reads"
+puts "offset from edge, ps:   $offsets"
+puts "phase-0 reading:        $reads"
 puts "hold after old readings, ps: [lmap h $holds {format %.0f [expr {$h * 1e12}]}]"
 set least [tcl::mathfunc::min $count(old,a) $count(new,a) $count(old,b) $count(new,b)]
 puts "handover_reads = $least"
@@ -116,8 +116,8 @@ puts [format "flip_rise_ps = %.1f" [expr {[lindex $flips 0] * 1e12}]]
 puts [format "flip_fall_ps = %.1f" [expr {[lindex $flips 1] * 1e12}]]
 
 # reference: the ring's own phase at the pins, moved by that delay, relative
-# to sample 3
-set sampled [lmap t [lrange $pin 3 19] {expr {$t - $aperture}}]
+# to the base sample
+set sampled [lmap t [lrange $pin 0 16] {expr {$t - $aperture}}]
 set phase [measure::ring_phase $times $p $n $sampled]
 set base [lindex $phase 0]
 set reference [lmap s [lrange $phase 1 end] {expr {($s - $base) % 256}}]

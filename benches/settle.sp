@@ -1,29 +1,61 @@
-* settle bench: bit-1 latch settling at the ring's maximum frequency
+* settle bench: counter power-up and bit-1 settling at the ring's maximum frequency
 .include spice/ring8.sp
-.include spice/sense_bank.sp
 .include spice/bank_route.sp
-.include spice/slice.sp
+.include benches/bank_nine.sp
 
-* supply and clock
-vdd vdd 0 {vdd}
-vclk clk_src 0 pulse(0 {vdd} 4n 100p 100p 3.9n 8n)
-rclk clk_src clk 50
+* supply ramp from a discharged circuit
+* A 1 ns ramp is the hard case for the latches, which rise with the supply
+* and must leave their balance point on their own.
+.param tramp=1n
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
 
 * full-scale input for the highest frequency
 vsrc src 0 dc 0
 rsrc src vin 500
 
-* slice, its sense bank loading the counter and the ring
-xs vin clk f0 f1 f2 f3 f4 f5 f6 f7 ca1 ca2 ca3 ca4 cb1 cb2 cb3 cb4 vdd 0 slice
+* sampling clock, 100 ps edges through 50 ohm
+vclk clk_src 0 pulse(0 {vdd} 4n 100p 100p 3.9n 8n)
+rclk clk_src clk 50
 
-.ic v(xs.p0)=0 v(xs.n0)={vdd}
+* ring start
+* A discharged ring comes up at its symmetric point, and devices are silent
+* in transient, so 2.5 fC on one phase node stands in for the noise it starts
+* from. The counter gets no help.
+ikick 0 p0 pwl(0 0 {tramp} 0 {tramp+50p} 10u {tramp+250p} 10u {tramp+300p} 0)
+
+* tuning network, ring and counter
+xtune vin vtune 0 tune_net
+xring p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vdd vtune ring8
+xcore p0 n0 qa1 qa2 qa3 qa4 qab1 qab2 qab3 qab4
++ qb1 qb2 qb3 qb4 qbb1 qbb2 qbb3 qbb4 vdd 0 counter_core
+xroute qa1 qa2 qa3 qa4 qab1 qab2 qab3 qab4
++ qb1 qb2 qb3 qb4 qbb1 qbb2 qbb3 qbb4 0 bank_route
+
+* sense amplifiers on phase 0 and the counter bits
+xbank p0 qa1 qa2 qa3 qa4 qb1 qb2 qb3 qb4
++ n0 qab1 qab2 qab3 qab4 qbb1 qbb2 qbb3 qbb4
++ p1 p2 p3 p4 p5 p6 p7 n1 n2 n3 n4 n5 n6 n7
++ clk
++ f0 ca1 ca2 ca3 ca4 cb1 cb2 cb3 cb4
++ vdd 0 bank_nine
+
+* readout input load estimate
+xcf0  f0  0 cparasitic c=5f
+xcca1 ca1 0 cparasitic c=5f
+xcca2 ca2 0 cparasitic c=5f
+xcca3 ca3 0 cparasitic c=5f
+xcca4 ca4 0 cparasitic c=5f
+xccb1 cb1 0 cparasitic c=5f
+xccb2 cb2 0 cparasitic c=5f
+xccb3 cb3 0 cparasitic c=5f
+xccb4 cb4 0 cparasitic c=5f
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(xs.p0) v(xs.p1) v(xs.p2) v(xs.p3) v(xs.p4) v(xs.p5) v(xs.p6) v(xs.p7) v(xs.n0) v(xs.n1) v(xs.n2) v(xs.n3) v(xs.n4) v(xs.n5) v(xs.n6) v(xs.n7) v(xs.qa1) v(xs.qab1) v(xs.qb1) v(xs.qbb1)
-tran 2p 45n 0 uic
-wrdata settle_wave v(xs.p0) v(xs.p1) v(xs.p2) v(xs.p3) v(xs.p4) v(xs.p5) v(xs.p6) v(xs.p7) v(xs.n0) v(xs.n1) v(xs.n2) v(xs.n3) v(xs.n4) v(xs.n5) v(xs.n6) v(xs.n7) v(xs.qa1) v(xs.qab1) v(xs.qb1) v(xs.qbb1)
+save v(vdd) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(qa1) v(qab1) v(qb1) v(qbb1) v(qa2) v(qab2) v(qb2) v(qbb2) v(qa3) v(qab3) v(qb3) v(qbb3) v(qa4) v(qab4) v(qb4) v(qbb4)
+tran 10p 30n 0 uic
+wrdata settle_wave v(vdd) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(qa1) v(qab1) v(qb1) v(qbb1) v(qa2) v(qab2) v(qb2) v(qbb2) v(qa3) v(qab3) v(qb3) v(qbb3) v(qa4) v(qab4) v(qb4) v(qbb4)
 .endc
 .end

@@ -1,37 +1,80 @@
 # =============================================================================
-# settle.tcl   Bit-1 settling as a share of the VCO period
+# settle.tcl   Counter power-up and bit-1 settling
 # =============================================================================
 
-source [file join [file dirname [info script]] slice_codes.tcl]
+source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] counter_lock.tcl]
 
-# The counter needs a few periods after power-up to fall into step, so the
-# window opens at 15 ns.
-set t0 15e-9
+# Settling is taken from 8 ns on, five periods after the counter falls into
+# step, and the ring must run in order from there.
+set t0 8e-9
 
+set vdd   $env(SIGNOFF_VDD)
 set table [measure::read_table [file join $env(SIGNOFF_DIR) settle_wave]]
 set times [measure::column $table time]
-set t1 [expr {[lindex $times end] - 2e-9}]
-if {![slice_ring_ok $table $t0 [lindex $times end] 12]} {
+set tend  [lindex $times end]
+set t1    [expr {$tend - 2e-9}]
+
+proc differential {table plus minus} {
+    measure::difference [measure::column $table v($plus)] [measure::column $table v($minus)]
+}
+
+# =============================================================================
+# Ring
+# =============================================================================
+
+set p [lmap k {0 1 2 3 4 5 6 7} {measure::column $table v(p$k)}]
+set n [lmap k {0 1 2 3 4 5 6 7} {measure::column $table v(n$k)}]
+set check [measure::ring_check $times $p $n $t0 $tend 10]
+puts "ring: [dict get $check cycles] cycles, [dict get $check bad_cycles] bad"
+if {[dict get $check bad_cycles] || [dict get $check cycles] < 10} {
     puts "ring out of fundamental order or stopped: no figure"
     exit 0
 }
+set period [dict get $check median_period]
+set phase0 [differential $table p0 n0]
+puts [format "f_vco_ghz = %.4f" [expr {1e-9 / $period}]]
 
-lassign [slice_phases $table] p n
-set phase0 [measure::difference [lindex $p 0] [lindex $n 0]]
-set falls {}
-foreach t [measure::crossings $times $phase0 0.0 fall] {
-    if {$t >= $t0} {
-        lappend falls $t
+# =============================================================================
+# Power-up
+# =============================================================================
+
+set supplied [measure::crossings $times [measure::column $table v(vdd)] [expr {0.9 * $vdd}] rise]
+if {![llength $supplied]} {
+    puts "supply never reaches 90%: no lock figure"
+} else {
+    set enables [list $phase0]
+    set bits_a {}
+    set bits_b {}
+    foreach bit {1 2 3 4} {
+        lappend bits_a [differential $table qa$bit qab$bit]
+        lappend bits_b [differential $table qb$bit qbb$bit]
+    }
+    lappend enables {*}[lrange $bits_b 0 2]
+    set start [lindex $supplied 0]
+    if {[catch {counter_lock $times $enables $bits_a $bits_b $start} lock]} {
+        puts "$lock: no lock figure"
+    } else {
+        set periods [expr {($lock - $start) / $period}]
+        puts [format "lock_ns = %.3f" [expr {$lock * 1e9}]]
+        puts [format "counter_lock_periods = %.2f" $periods]
     }
 }
-set period [expr {([lindex $falls end] - [lindex $falls 0]) / ([llength $falls] - 1)}]
 
-set settle_a [measure::settle_fraction $times $phase0 [measure::column $table v(xs.qa1)] \
-                  [measure::column $table v(xs.qab1)] $t0 $t1 $period]
-set settle_b [measure::settle_fraction $times $phase0 [measure::column $table v(xs.qb1)] \
-                  [measure::column $table v(xs.qbb1)] $t0 $t1 $period]
+# =============================================================================
+# Bit-1 settling
+# =============================================================================
 
-puts [format "f_vco_ghz = %.4f" [expr {1e-9 / $period}]]
-puts [format "settle_a1 = %.4f" $settle_a]
-puts [format "settle_b1 = %.4f" $settle_b]
-puts [format "fraction = %.4f" [measure::worst [list $settle_a $settle_b]]]
+set settle {}
+foreach half {a b} kind {rise fall} {
+    set plus  [expr {$half eq "a" ? "qa1" : "qb1"}]
+    set minus [expr {$half eq "a" ? "qab1" : "qbb1"}]
+    if {[catch {measure::settle_fraction $times $phase0 [measure::column $table v($plus)] \
+                    [measure::column $table v($minus)] $t0 $t1 $kind} share]} {
+        puts "bit 1 of [string toupper $half]: $share: no figure"
+        exit 0
+    }
+    puts [format "settle_%s1 = %.4f" $half $share]
+    lappend settle $share
+}
+puts [format "fraction = %.4f" [measure::worst $settle]]

@@ -12,10 +12,11 @@ rsrc src vin 500
 
 * sampling clock, 100 ps edges through 50 ohm
 * e0 resets the readout and takes the base sample, e1 to e16 are the
-* sixteen scored instants and e17 to e19 flush the readout. The first pass
-* clocks at e0 alone and finds the ring's edges; the others wait beyond its
-* end until the second pass places them.
-.param e0=4.5n
+* sixteen scored instants and e17 to e19 flush the readout, whose own
+* decisions are not scored and may come 1.5 ns apart. The first pass clocks
+* at e0 alone and finds the ring's edges; the others wait beyond its end
+* until the second pass places them.
+.param e0=3n
 .param e1=205n e2=210n e3=215n e4=220n e5=225n
 .param e6=230n e7=235n e8=240n e9=245n e10=250n
 .param e11=255n e12=260n e13=265n e14=270n e15=275n
@@ -85,16 +86,18 @@ set xtrtol=7
 * lag runs from the start of a source edge to its crossing at the phase-0
 * amplifier's clock pin. The ring runs slower while the clock is high,
 * because the bank's input pairs then conduct, so each clock pulse delays
-* it by a step that is taken from the crossings before and after e0.
+* it by a step that is taken from the crossings before and after e0. The
+* crossing after it must come a full nanosecond after the pulse ends, or
+* part of the step is missed.
 save v(clk) v(half) v(xs.xbank.clk0) v(xs.p0) v(xs.n0)
-tran 20p 12n 0 uic
+tran 20p 11.2n 0 uic
 meas tran tclkin when v(clk)=v(half) rise=1
 meas tran tclkpin when v(xs.xbank.clk0)=v(half) rise=1
 let lag = tclkpin - tclkin + 50p
-meas tran tbefore when v(xs.p0)=v(xs.n0) td=1n rise=2
-meas tran trise when v(xs.p0)=v(xs.n0) td=6n rise=1
-meas tran tfall when v(xs.p0)=v(xs.n0) td=6n fall=1
-meas tran tlast when v(xs.p0)=v(xs.n0) td=6n rise=4
+meas tran tbefore when v(xs.p0)=v(xs.n0) td=1n rise=1
+meas tran trise when v(xs.p0)=v(xs.n0) td=5.2n rise=1
+meas tran tfall when v(xs.p0)=v(xs.n0) td=5.2n fall=1
+meas tran tlast when v(xs.p0)=v(xs.n0) td=5.2n rise=4
 let period = (tlast - trise)/3
 let delay = trise - tbefore - floor((trise - tbefore)/period + 0.5)*period
 let period_ps = period*1e12
@@ -144,12 +147,12 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
 end
 let last = prev - lag
 let f1 = last + 2.01n
-let f2 = last + 4.02n
-let f3 = last + 6.03n
+let f2 = last + 3.51n
+let f3 = last + 5.01n
 alterparam e17 = $&f1
 alterparam e18 = $&f2
 alterparam e19 = $&f3
-let tend = f3 + lag + 300p
+let tend = f3 + lag + 100p
 
 * pass 2, with the readout
 alterparam pass = 2

@@ -17,26 +17,20 @@ rsrc src vin 500
 vclk clk_src 0 pulse(0 {vdd} 4n 100p 100p 3.9n 8n)
 rclk clk_src clk 50
 
-* ring start
-* A discharged ring comes up at its symmetric point, and devices are silent
-* in transient, so 2.5 fC on one phase node stands in for the noise it starts
-* from. The counter gets no help.
-ikick 0 p0 pwl(0 0 {tramp} 0 {tramp+50p} 10u {tramp+250p} 10u {tramp+300p} 0)
-
 * tuning network, ring and counter
 xtune vin vtune 0 tune_net
 xring p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vdd vtune ring8
-xcore p0 n0 qa1 qa2 qa3 qa4 qab1 qab2 qab3 qab4
+xcore n7 p7 qa1 qa2 qa3 qa4 qab1 qab2 qab3 qab4
 + qb1 qb2 qb3 qb4 qbb1 qbb2 qbb3 qbb4 vdd 0 counter_core
 xroute qa1 qa2 qa3 qa4 qab1 qab2 qab3 qab4
 + qb1 qb2 qb3 qb4 qbb1 qbb2 qbb3 qbb4 0 bank_route
 
 * sense amplifiers on phase 0 and the counter bits
-xbank p0 qa1 qa2 qa3 qa4 qb1 qb2 qb3 qb4
-+ n0 qab1 qab2 qab3 qab4 qbb1 qbb2 qbb3 qbb4
+xbank p0 qb1 qa1 qb2 qa2 qb3 qa3 qb4 qa4
++ n0 qbb1 qab1 qbb2 qab2 qbb3 qab3 qbb4 qab4
 + p1 p2 p3 p4 p5 p6 p7 n1 n2 n3 n4 n5 n6 n7
 + clk
-+ f0 ca1 ca2 ca3 ca4 cb1 cb2 cb3 cb4
++ f0 cb1 ca1 cb2 ca2 cb3 ca3 cb4 ca4
 + vdd 0 bank_nine
 
 * readout input load estimate

@@ -38,3 +38,4 @@ test-logic: $(LOGIC_TB)
 test-measure:
 	$(TCLSH) tests/measure_test.tcl
 	$(TCLSH) tests/slice_codes_test.tcl
+	$(TCLSH) tests/counter_lock_test.tcl

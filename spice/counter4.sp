@@ -23,22 +23,4 @@ xb3 qa3  qab3 qbb2 qb3 qbb3 vdd vss gated_latch
 xa4 qbb4 qb4  qb3  qa4 qab4 vdd vss gated_latch
 xb4 qa4  qab4 qbb3 qb4 qbb4 vdd vss gated_latch
 
-* cross connections, estimated wire load
-xcwa1  qa1  vss cparasitic c=1f
-xcwab1 qab1 vss cparasitic c=1f
-xcwb1  qb1  vss cparasitic c=1f
-xcwbb1 qbb1 vss cparasitic c=1f
-xcwa2  qa2  vss cparasitic c=1f
-xcwab2 qab2 vss cparasitic c=1f
-xcwb2  qb2  vss cparasitic c=1f
-xcwbb2 qbb2 vss cparasitic c=1f
-xcwa3  qa3  vss cparasitic c=1f
-xcwab3 qab3 vss cparasitic c=1f
-xcwb3  qb3  vss cparasitic c=1f
-xcwbb3 qbb3 vss cparasitic c=1f
-xcwa4  qa4  vss cparasitic c=1f
-xcwab4 qab4 vss cparasitic c=1f
-xcwb4  qb4  vss cparasitic c=1f
-xcwbb4 qbb4 vss cparasitic c=1f
-
 .ends counter4

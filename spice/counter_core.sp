@@ -1,6 +1,12 @@
 * =============================================================================
 * counter_core.sp   Coarse counter core, buffer and double counter
 * =============================================================================
+* The core is the drawn block, so its own blocks come with it and its wiring
+* comes from the extracted layout.
+
+.include cc_buffer.sp
+.include gated_latch.sp
+.include counter4.sp
 
 .subckt counter_core phip phin qa1 qa2 qa3 qa4 qab1 qab2 qab3 qab4
 + qb1 qb2 qb3 qb4 qbb1 qbb2 qbb3 qbb4 vdd vss
@@ -9,9 +15,5 @@ xbuffer phip phin php phn vdd vss cc_buffer
 
 xcounter php phn qa1 qa2 qa3 qa4 qab1 qab2 qab3 qab4
 + qb1 qb2 qb3 qb4 qbb1 qbb2 qbb3 qbb4 vdd vss counter4
-
-* buffer to bit 1, estimated wire load
-xcwp php vss cparasitic c=1f
-xcwn phn vss cparasitic c=1f
 
 .ends counter_core

@@ -7,6 +7,7 @@ CONFIG  := signoff/phedgecount.toml
 CORNERS := tt slow_hot slow_cold fast_cold
 
 include mk/logic.mk
+include mk/layout.mk
 
 .PHONY: sim-typ corners mc-core test signoff layout model-check logic pnr datasheet
 
@@ -51,6 +52,6 @@ logic: test-logic
 # Not built yet
 # =============================================================================
 
-layout model-check pnr datasheet:
+model-check pnr datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"
 	@false

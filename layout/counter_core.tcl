@@ -48,7 +48,7 @@ set buffer_devices {
 # Channel tracks from the top. A PMOS terminal and an NMOS terminal on one
 # column reach their tracks from opposite sides, so where their nets differ
 # the PMOS net's track lies higher.
-set latch_tracks  {q qb resetb setb dn en d db}
+set latch_tracks  {q resetb qb setb d dn en db}
 set buffer_tracks {outn outp inp inn}
 
 # Port tracks run to the cell's left edge, or the right one
@@ -60,7 +60,7 @@ set buffer_ports {inp left inn right}
 # -----------------------------------------------------------------------------
 
 set pitch        0.55   ;# column pitch, metal-2 columns and device spacing
-set track_pitch  0.52   ;# 0.3 um metal-1 tracks
+set track_pitch  0.52   ;# 0.22 um metal-1 tracks
 set margin       0.8    ;# cell edge to column 0
 set row_gap      0.3    ;# between stacked cells
 set gap_half     2.2    ;# counter A or B edge to the axis of symmetry
@@ -101,7 +101,7 @@ proc column_m2 {x y0 y1} {
 }
 
 proc track_m1 {x0 x1 y} {
-    rect metal1 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
+    rect metal1 $x0 [expr {$y - 0.11}] $x1 [expr {$y + 0.11}]
 }
 
 proc port_label {name layer x0 y0 x1 y1 class use} {
@@ -216,28 +216,41 @@ proc build_cell {name devices tracks ports} {
     }
     set width [expr {2 * $margin + $last_column * $pitch}]
 
-    # heights: NMOS contacts start at 1.0 um above the vss rail
-    set nmos_base 1.0
-    set nmos_top 0.0
+    # Heights. Each row lines its contacts up on the channel side, so that
+    # the gates of narrow devices sit as close to the tracks as wide ones.
+    set nmos_height 0.0
+    set pmos_height 0.0
     set pmos_reach 0.0
     foreach item $placed {
         lassign $item device type column geometry
         lassign [dict get $geometry contact] c0 c1
         lassign [dict get $geometry pad] p0 p1
         if {$type eq "n"} {
-            set nmos_top [expr {max($nmos_top, $nmos_base - $c0 + $p0 + 0.36)}]
+            set nmos_height [expr {max($nmos_height, $c1 - $c0)}]
         } else {
-            set pmos_reach [expr {max($pmos_reach, $c1 - ($p1 - 0.36))}]
+            set pmos_height [expr {max($pmos_height, $c1 - $c0)}]
+            set pmos_reach [expr {max($pmos_reach, $c0 - ($p1 - 0.36))}]
+        }
+    }
+    set nmos_edge [expr {1.0 + $nmos_height}]
+    set nmos_top 0.0
+    foreach item $placed {
+        lassign $item device type column geometry
+        lassign [dict get $geometry contact] c0 c1
+        lassign [dict get $geometry pad] p0 p1
+        if {$type eq "n"} {
+            set nmos_top [expr {max($nmos_top, $nmos_edge - $c1 + $p0 + 0.36)}]
         }
     }
     set track_count [llength $tracks]
-    set track_bottom [expr {$nmos_top + 0.37}]
+    set track_bottom [expr {$nmos_top + 0.33}]
     set track_y [dict create]
     foreach net $tracks k [lrange {0 1 2 3 4 5 6 7 8 9} 0 [expr {$track_count - 1}]] {
         dict set track_y $net [expr {$track_bottom + ($track_count - 1 - $k) * $track_pitch}]
     }
     set track_top [expr {$track_bottom + ($track_count - 1) * $track_pitch}]
-    set pmos_top [expr {$track_top + 0.37 + $pmos_reach}]
+    set pmos_edge [expr {$track_top + 0.33 + $pmos_reach}]
+    set pmos_top [expr {$pmos_edge + $pmos_height}]
     set vdd_y0 [expr {$pmos_top + 0.55}]
     set height [expr {$vdd_y0 + 0.8}]
 
@@ -245,16 +258,15 @@ proc build_cell {name devices tracks ports} {
     box values 0 0 0 0
 
     # devices
-    set lowest_pdiff $pmos_top
+    set lowest_pdiff [expr {$pmos_edge - 0.07}]
     foreach item $placed {
         lassign $item device type column geometry
         lassign [dict get $geometry contact] c0 c1
         set x [expr {$margin + $column * $pitch}]
         if {$type eq "n"} {
-            set y [expr {$nmos_base - $c0}]
+            set y [expr {$nmos_edge - $c1}]
         } else {
-            set y [expr {$pmos_top - $c1}]
-            set lowest_pdiff [expr {min($lowest_pdiff, $y + $c0 - 0.07)}]
+            set y [expr {$pmos_edge - $c0}]
         }
         box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
         getcell [dict get $geometry cell] child 0 0 parent [snap $x]um [snap $y]um
@@ -284,11 +296,11 @@ proc build_cell {name devices tracks ports} {
             lassign [dict get [dict get $info gate] pad] p0 p1
             # landing grows away from the diffusion to the minimum metal-1 area
             if {$type eq "n"} {
-                set y0 [expr {$nmos_base - $c0 + $p0}]
+                set y0 [expr {$nmos_edge - $c1 + $p0}]
                 set y1 [expr {$y0 + 0.36}]
                 set via_y [expr {$y0 + 0.145}]
             } else {
-                set y1 [expr {$pmos_top - $c1 + $p1}]
+                set y1 [expr {$pmos_edge - $c0 + $p1}]
                 set y0 [expr {$y1 - 0.36}]
                 set via_y [expr {$y1 - 0.145}]
             }
@@ -316,19 +328,21 @@ proc build_cell {name devices tracks ports} {
                 set landing_x1 [expr {max($landing_x1, $base + $s0)}]
             }
             if {$type eq "n"} {
-                set ya [expr {max($ya, $nmos_base)}]
-                set yb [expr {min($yb, $nmos_base + $c1 - $c0)}]
+                set ya [expr {max($ya, $nmos_edge - ($c1 - $c0))}]
+                set yb [expr {min($yb, $nmos_edge)}]
             } else {
-                set ya [expr {max($ya, $pmos_top - ($c1 - $c0))}]
-                set yb [expr {min($yb, $pmos_top)}]
+                set ya [expr {max($ya, $pmos_edge)}]
+                set yb [expr {min($yb, $pmos_edge + $c1 - $c0)}]
             }
         }
         rect metal1 $x0 $ya $x1 $yb
+
+        # a rail column is one block over its strips, which leaves no notch
         if {$rail} {
             if {$type eq "n"} {
-                rect metal1 [expr {$x - 0.13}] 0.25 [expr {$x + 0.13}] $yb
+                rect metal1 $x0 0.25 $x1 $yb
             } else {
-                rect metal1 [expr {$x - 0.13}] $ya [expr {$x + 0.13}] [expr {$vdd_y0 + 0.25}]
+                rect metal1 $x0 $ya $x1 [expr {$vdd_y0 + 0.25}]
             }
         }
         if {!$rail || $direct} {

@@ -51,9 +51,13 @@ set buffer_devices {
 set latch_tracks  {q resetb qb setb d dn en db}
 set buffer_tracks {outn outp inp inn}
 
-# Port tracks run to the cell's left edge, or the right one
+# Port tracks run to the cell's left edge, or the right one. The latch's
+# ports run on metal 3, between the metal-1 tracks of its inner nets, which
+# keeps the long wires of the counter's outputs apart.
 set latch_ports  {q left qb left en left d left db left}
 set buffer_ports {inp left inn right}
+set latch_upper  {q qb en d db}
+set buffer_upper {}
 
 # -----------------------------------------------------------------------------
 # Grid
@@ -102,6 +106,10 @@ proc column_m2 {x y0 y1} {
 
 proc track_m1 {x0 x1 y} {
     rect metal1 $x0 [expr {$y - 0.11}] $x1 [expr {$y + 0.11}]
+}
+
+proc track_m3 {x0 x1 y} {
+    rect metal3 $x0 [expr {$y - 0.11}] $x1 [expr {$y + 0.11}]
 }
 
 proc port_label {name layer x0 y0 x1 y1 class use} {
@@ -183,7 +191,7 @@ proc device_cell {type w l} {
 # Returns the cell's width, height, track heights and the via points of its
 # metal-2 columns, in the cell's own coordinates.
 
-proc build_cell {name devices tracks ports} {
+proc build_cell {name devices tracks ports upper} {
     global pitch track_pitch margin
 
     # devices and the nets on each column
@@ -377,7 +385,11 @@ proc build_cell {name devices tracks ports} {
             via1 $x [lindex $bottom 1]
             column_m2 $x [lindex $bottom 1] [lindex $top 1]
             if {[dict exists $track_y $net]} {
-                via1 $x [dict get $track_y $net]
+                if {$net in $upper} {
+                    via2 $x [dict get $track_y $net]
+                } else {
+                    via1 $x [dict get $track_y $net]
+                }
                 dict lappend track_x $net $x
             }
             continue
@@ -396,7 +408,11 @@ proc build_cell {name devices tracks ports} {
             }
             set ty [dict get $track_y $net]
             via1 $x $y
-            via1 $x $ty
+            if {$net in $upper} {
+                via2 $x $ty
+            } else {
+                via1 $x $ty
+            }
             column_m2 $x $y $ty
             dict lappend track_x $net $x
             if {$row eq "p"} {
@@ -422,7 +438,11 @@ proc build_cell {name devices tracks ports} {
                 set x1 $width
             }
         }
-        track_m1 $x0 $x1 $y
+        if {$net in $upper} {
+            track_m3 $x0 $x1 $y
+        } else {
+            track_m1 $x0 $x1 $y
+        }
     }
 
     return [dict create width $width height $height track_y $track_y vias $vias \
@@ -438,8 +458,8 @@ foreach {device type w l column left gate right} [concat $latch_devices $buffer_
     device_cell $type $w $l
 }
 
-set latch [build_cell gated_latch $latch_devices $latch_tracks $latch_ports]
-set buffer [build_cell cc_buffer $buffer_devices $buffer_tracks $buffer_ports]
+set latch [build_cell gated_latch $latch_devices $latch_tracks $latch_ports $latch_upper]
+set buffer [build_cell cc_buffer $buffer_devices $buffer_tracks $buffer_ports $buffer_upper]
 
 # -----------------------------------------------------------------------------
 # Top cell
@@ -498,22 +518,22 @@ for {set bit 1} {$bit <= 4} {incr bit} {
 
     # counter A stubs from the left, counter B stubs from the right
     foreach {net x} [list q $x_qa qb $x_qab d $x_qbb db $x_qb en $previous_qb] {
-        track_m1 -$gap_half [expr {$x + 0.15}] [track $bit $net]
-        via1 $x [track $bit $net]
+        track_m3 -$gap_half [expr {$x + 0.15}] [track $bit $net]
+        via2 $x [track $bit $net]
     }
     foreach {net x} [list q $x_qb qb $x_qbb db $x_qab en $previous_qbb] {
-        track_m1 [expr {$x - 0.15}] $gap_half [track $bit $net]
-        via1 $x [track $bit $net]
+        track_m3 [expr {$x - 0.15}] $gap_half [track $bit $net]
+        via2 $x [track $bit $net]
     }
 
-    # B's d input crosses the gap on metal 3 to qa
+    # B's d input drops to metal 1 to cross A's d stub on its way to qa
     set y_d [track $bit d]
-    track_m1 [expr {$x_d - 0.15}] $gap_half $y_d
-    via1 $x_d $y_d
-    rect metal2 [expr {$x_d - 0.15}] [expr {$y_d - 0.25}] [expr {$x_d + 0.15}] [expr {$y_d + 0.25}]
+    track_m3 [expr {$x_d - 0.15}] $gap_half $y_d
     via2 $x_d $y_d
-    rect metal3 [expr {$x_qa - 0.15}] [expr {$y_d - 0.15}] [expr {$x_d + 0.15}] [expr {$y_d + 0.15}]
-    via2 $x_qa $y_d
+    rect metal2 [expr {$x_d - 0.15}] [expr {$y_d - 0.25}] [expr {$x_d + 0.15}] [expr {$y_d + 0.25}]
+    via1 $x_d $y_d
+    track_m1 [expr {$x_qa - 0.15}] [expr {$x_d + 0.15}] $y_d
+    via1 $x_qa $y_d
 
     # columns; qb and qbb rise to the next bit's enables
     set top_qb  [track $bit q]

@@ -52,8 +52,8 @@ set latch_tracks  {q resetb qb setb d dn en db}
 set buffer_tracks {outn outp inp inn}
 
 # Port tracks run to the cell's left edge, or the right one. The latch's
-# ports run on metal 3, between the metal-1 tracks of its inner nets, which
-# keeps the long wires of the counter's outputs apart.
+# ports run on metal 3 and its inner nets on metal 1, which keeps the long
+# wires of the counter's outputs apart.
 set latch_ports  {q left qb left en left d left db left}
 set buffer_ports {inp left inn right}
 set latch_upper  {q qb en d db}

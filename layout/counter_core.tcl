@@ -7,7 +7,10 @@
 # -----------------------------------------------------------------------------
 # A device sits on one column of the routing grid with its diffusion contacts
 # on the columns either side, so neighbours two columns apart share a contact
-# column and its net. Sizes follow spice/gated_latch.sp and spice/cc_buffer.sp.
+# column and its net. Sizes follow spice/gated_latch.sp, spice/cc_buffer.sp
+# and the bit-2 enable buffers of spice/counter4.sp. The long xpb2 shares no
+# column, because its diffusion reaches too far for a neighbour two columns
+# away.
 
 #   name  type  w     l     column  left    gate    right
 set latch_devices {
@@ -15,20 +18,20 @@ set latch_devices {
     xps2  p     0.15  0.13   3      vdd     d       setb
     xps1  p     0.15  0.13   5      setb    en      vdd
     xpq1  p     2.4   0.13   7      vdd     setb    q
-    xpq2  p     0.45  0.13   9      q       qb      vdd
-    xpb2  p     0.15  0.13  11      vdd     q       qb
-    xpb1  p     2.4   0.13  13      qb      resetb  vdd
-    xpr1  p     0.15  0.13  15      vdd     en      resetb
-    xpr2  p     0.15  0.13  17      resetb  dn      vdd
+    xpq2  p     0.15  0.13   9      q       qb      vdd
+    xpb2  p     0.15  0.39  12      vdd     q       qb
+    xpb1  p     2.4   0.13  15      qb      resetb  vdd
+    xpr1  p     0.15  0.13  17      vdd     en      resetb
+    xpr2  p     0.15  0.13  19      resetb  dn      vdd
     xin   n     0.15  0.13   1      dn      d       vss
     xns2  n     0.65  0.13   3      vss     d       ns
     xns1  n     0.65  0.13   5      ns      en      setb
     xnq2  n     0.35  0.13   8      vss     setb    nq
     xnq1  n     0.35  0.13  10      nq      qb      q
-    xdq1  n     0.95  0.13  12      q       en      dq
-    xdq2  n     0.95  0.13  14      dq      db      vss
-    xdb2  n     0.95  0.13  16      vss     d       dqb
-    xdb1  n     0.95  0.13  18      dqb     en      qb
+    xdq1  n     1.1   0.13  12      q       en      dq
+    xdq2  n     1.1   0.13  14      dq      db      vss
+    xdb2  n     1.1   0.13  16      vss     d       dqb
+    xdb1  n     1.1   0.13  18      dqb     en      qb
     xnb1  n     0.35  0.13  20      qb      q       nb
     xnb2  n     0.35  0.13  22      nb      resetb  vss
     xnr1  n     0.65  0.13  25      resetb  en      nr
@@ -45,19 +48,30 @@ set buffer_devices {
     xn1   n     0.85  0.13   7      outn    inp     vss
 }
 
+#   name  type  w     l     column  left    gate    right
+set enable_devices {
+    xip   p     0.6   0.13   1      mid     in      vdd
+    xop   p     0.6   0.13   3      vdd     mid     out
+    xin   n     0.15  0.13   1      mid     in      vss
+    xon   n     0.6   0.13   3      vss     mid     out
+}
+
 # Channel tracks from the top. A PMOS terminal and an NMOS terminal on one
 # column reach their tracks from opposite sides, so where their nets differ
 # the PMOS net's track lies higher.
-set latch_tracks  {q resetb qb setb d dn en db}
+set latch_tracks  {q dn qb resetb d setb en db}
 set buffer_tracks {outn outp inp inn}
+set enable_tracks {in mid out}
 
 # Port tracks run to the cell's left edge, or the right one. The latch's
 # ports run on metal 3 and its inner nets on metal 1, which keeps the long
 # wires of the counter's outputs apart.
 set latch_ports  {q left qb left en left d left db left}
 set buffer_ports {inp left inn right}
+set enable_ports {in left out right}
 set latch_upper  {q qb en d db}
 set buffer_upper {}
+set enable_upper {}
 
 # -----------------------------------------------------------------------------
 # Grid
@@ -191,7 +205,7 @@ proc device_cell {type w l} {
 # Returns the cell's width, height, track heights and the via points of its
 # metal-2 columns, in the cell's own coordinates.
 
-proc build_cell {name devices tracks ports upper} {
+proc build_cell {name devices tracks ports upper {vdd_floor 0.0}} {
     global pitch track_pitch margin
 
     # devices and the nets on each column
@@ -259,7 +273,7 @@ proc build_cell {name devices tracks ports upper} {
     set track_top [expr {$track_bottom + ($track_count - 1) * $track_pitch}]
     set pmos_edge [expr {$track_top + 0.33 + $pmos_reach}]
     set pmos_top [expr {$pmos_edge + $pmos_height}]
-    set vdd_y0 [expr {$pmos_top + 0.55}]
+    set vdd_y0 [expr {max($pmos_top + 0.55, $vdd_floor)}]
     set height [expr {$vdd_y0 + 0.8}]
 
     load $name
@@ -461,6 +475,13 @@ foreach {device type w l column left gate right} [concat $latch_devices $buffer_
 set latch [build_cell gated_latch $latch_devices $latch_tracks $latch_ports $latch_upper]
 set buffer [build_cell cc_buffer $buffer_devices $buffer_tracks $buffer_ports $buffer_upper]
 
+# the enable buffers share the latch's rails, so they sit in its row
+set enable [build_cell enable_buffer $enable_devices $enable_tracks $enable_ports \
+                $enable_upper [dict get $latch vdd_y0]]
+if {abs([dict get $enable height] - [dict get $latch height]) > 1e-6} {
+    error "enable buffer and latch differ in height"
+}
+
 # -----------------------------------------------------------------------------
 # Top cell
 # -----------------------------------------------------------------------------
@@ -476,7 +497,15 @@ set latch_height [dict get $latch height]
 set buffer_width [dict get $buffer width]
 set row_pitch    [expr {$latch_height + $row_gap}]
 set buffer_x     [expr {-($margin + 4 * $pitch)}]
-set half_width   [expr {$gap_half + $latch_width}]
+set enable_width [dict get $enable width]
+set half_width   [expr {$gap_half + $enable_width + $latch_width}]
+
+# Counter edge for each bit. Bit 2 stands further out, with its enable
+# buffers between it and the gap.
+proc edge {bit} {
+    global gap_half enable_width
+    return [expr {$bit == 2 ? $gap_half + $enable_width : $gap_half}]
+}
 
 proc row_y {bit} {
     global buffer row_pitch row_gap
@@ -492,14 +521,35 @@ box values [snap $buffer_x]um 0um [snap $buffer_x]um 0um
 getcell cc_buffer child 0 0 parent [snap $buffer_x]um 0um
 for {set bit 1} {$bit <= 4} {incr bit} {
     set y [snap [row_y $bit]]
-    getcell gated_latch child 0 0 parent [snap $gap_half]um ${y}um
-    getcell gated_latch child 0 0 parent [snap -$gap_half]um ${y}um h
+    getcell gated_latch child 0 0 parent [snap [edge $bit]]um ${y}um
+    getcell gated_latch child 0 0 parent [snap -[edge $bit]]um ${y}um h
 }
+set y [snap [row_y 2]]
+getcell enable_buffer child 0 0 parent [snap $gap_half]um ${y}um
+getcell enable_buffer child 0 0 parent [snap -$gap_half]um ${y}um h
 
 # buffer outputs rise on their own columns to the bit-1 enables
 set rise_y [lindex [dict get [dict get $buffer vias] {p 2}] 1]
 column_m2 [expr {-2 * $pitch}] $rise_y [track 1 en]
 column_m2 [expr {2 * $pitch}] $rise_y [track 1 en]
+
+# Bit-2 enable buffers: qb1 and qbb1 come in on metal 1 from their gap
+# columns, and each output steps up to metal 3 beside the latch's edge.
+set enable_in_y [expr {[row_y 2] + [dict get [dict get $enable track_y] in]}]
+set enable_out_y [expr {[row_y 2] + [dict get [dict get $enable track_y] out]}]
+if {abs($enable_in_y - [track 2 d]) < 0.45} {
+    error "enable buffer input meets the d crossing of bit 2"
+}
+foreach side {-1 1} {
+    set x_column [expr {$side * $pitch}]
+    track_m1 [expr {$side * $gap_half}] [expr {$x_column - $side * 0.15}] $enable_in_y
+    via1 $x_column $enable_in_y
+    set x_jog [expr {$side * ($gap_half + $enable_width - 0.3)}]
+    via1 $x_jog $enable_out_y
+    column_m2 $x_jog $enable_out_y [track 2 en]
+    via2 $x_jog [track 2 en]
+    track_m3 [expr {$x_jog - $side * 0.15}] [expr {$side * [edge 2]}] [track 2 en]
+}
 
 # gap columns: A output, B outputs by bit parity, stack for B's d input
 set x_qa   [expr {-3 * $pitch}]
@@ -516,19 +566,27 @@ for {set bit 1} {$bit <= 4} {incr bit} {
         set x_qbb [expr {2 * $pitch}]
     }
 
-    # counter A stubs from the left, counter B stubs from the right
-    foreach {net x} [list q $x_qa qb $x_qab d $x_qbb db $x_qb en $previous_qb] {
-        track_m3 -$gap_half [expr {$x + 0.15}] [track $bit $net]
+    # counter A stubs from the left, counter B stubs from the right; bit 2
+    # takes its enables from the enable buffers
+    set stubs_a [list q $x_qa qb $x_qab d $x_qbb db $x_qb]
+    set stubs_b [list q $x_qb qb $x_qbb db $x_qab]
+    if {$bit != 2} {
+        lappend stubs_a en $previous_qb
+        lappend stubs_b en $previous_qbb
+    }
+    set x_edge [edge $bit]
+    foreach {net x} $stubs_a {
+        track_m3 -$x_edge [expr {$x + 0.15}] [track $bit $net]
         via2 $x [track $bit $net]
     }
-    foreach {net x} [list q $x_qb qb $x_qbb db $x_qab en $previous_qbb] {
-        track_m3 [expr {$x - 0.15}] $gap_half [track $bit $net]
+    foreach {net x} $stubs_b {
+        track_m3 [expr {$x - 0.15}] $x_edge [track $bit $net]
         via2 $x [track $bit $net]
     }
 
     # B's d input drops to metal 1 to cross A's d stub on its way to qa
     set y_d [track $bit d]
-    track_m3 [expr {$x_d - 0.15}] $gap_half $y_d
+    track_m3 [expr {$x_d - 0.15}] $x_edge $y_d
     via2 $x_d $y_d
     rect metal2 [expr {$x_d - 0.15}] [expr {$y_d - 0.25}] [expr {$x_d + 0.15}] [expr {$y_d + 0.25}]
     via1 $x_d $y_d
@@ -538,7 +596,10 @@ for {set bit 1} {$bit <= 4} {incr bit} {
     # columns; qb and qbb rise to the next bit's enables
     set top_qb  [track $bit q]
     set top_qbb [track $bit qb]
-    if {$bit < 4} {
+    if {$bit == 1} {
+        set top_qb  $enable_in_y
+        set top_qbb $enable_in_y
+    } elseif {$bit < 4} {
         set top_qb  [track [expr {$bit + 1}] en]
         set top_qbb [track [expr {$bit + 1}] en]
     }
@@ -605,12 +666,12 @@ port_label vss metal2 [expr {$xa - 0.6}] 0 $xa 1.0 inout ground
 # Output
 # -----------------------------------------------------------------------------
 
-foreach cell {gated_latch cc_buffer counter_core} {
+foreach cell {gated_latch cc_buffer enable_buffer counter_core} {
     cellname filepath $cell $magdir
 }
 select top cell
 puts [format "counter_core %.2f um x %.2f um" [expr {2 * $strap_out}] $top_y]
-writeall force gated_latch cc_buffer counter_core
+writeall force gated_latch cc_buffer enable_buffer counter_core
 load counter_core
 gds write [file join $outdir counter_core.gds]
 quit -noprompt

@@ -59,7 +59,7 @@ set enable_devices {
 # Channel tracks from the top. A PMOS terminal and an NMOS terminal on one
 # column reach their tracks from opposite sides, so where their nets differ
 # the PMOS net's track lies higher.
-set latch_tracks  {q dn qb resetb d setb en db}
+set latch_tracks  {q dn qb db resetb d setb en}
 set buffer_tracks {outn outp inp inn}
 set enable_tracks {in mid out}
 
@@ -528,10 +528,14 @@ set y [snap [row_y 2]]
 getcell enable_buffer child 0 0 parent [snap $gap_half]um ${y}um
 getcell enable_buffer child 0 0 parent [snap -$gap_half]um ${y}um h
 
-# buffer outputs rise on their own columns to the bit-1 enables
+# Buffer outputs rise on metal 3 from their own columns to the bit-1
+# enables, which are the lowest tracks, so the risers cross no other wire.
 set rise_y [lindex [dict get [dict get $buffer vias] {p 2}] 1]
-column_m2 [expr {-2 * $pitch}] $rise_y [track 1 en]
-column_m2 [expr {2 * $pitch}] $rise_y [track 1 en]
+foreach side {-1 1} {
+    set x [expr {$side * 2 * $pitch}]
+    via2 $x $rise_y
+    rect metal3 [expr {$x - 0.11}] [expr {$rise_y - 0.15}] [expr {$x + 0.11}] [expr {[track 1 en] + 0.11}]
+}
 
 # Bit-2 enable buffers: qb1 and qbb1 come in on metal 1 from their gap
 # columns, and each output steps up to metal 3 beside the latch's edge.
@@ -577,11 +581,15 @@ for {set bit 1} {$bit <= 4} {incr bit} {
     set x_edge [edge $bit]
     foreach {net x} $stubs_a {
         track_m3 -$x_edge [expr {$x + 0.15}] [track $bit $net]
-        via2 $x [track $bit $net]
+        if {$bit != 1 || $net ne "en"} {
+            via2 $x [track $bit $net]
+        }
     }
     foreach {net x} $stubs_b {
         track_m3 [expr {$x - 0.15}] $x_edge [track $bit $net]
-        via2 $x [track $bit $net]
+        if {$bit != 1 || $net ne "en"} {
+            via2 $x [track $bit $net]
+        }
     }
 
     # B's d input drops to metal 1 to cross A's d stub on its way to qa

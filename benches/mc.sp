@@ -65,7 +65,7 @@ abridge_out [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dvalid] [c7 c6 c5 c4 c3 c2 c1 c0 va
 .endif
 
 * ring kicked, counter ports in a consistent state (count 0, phase 0 low)
-.ic v(xs.p0)=0 v(xs.n0)={vdd}
+.ic v(xs.p0)=0 v(xs.n0)={vdd} v(xs.xring.xaid.det)={vdd}
 .ic v(xs.qa1)=0 v(xs.qab1)={vdd} v(xs.qb1)=0 v(xs.qbb1)={vdd}
 .ic v(xs.qa2)=0 v(xs.qab2)={vdd} v(xs.qb2)=0 v(xs.qbb2)={vdd}
 .ic v(xs.qa3)=0 v(xs.qab3)={vdd} v(xs.qb3)=0 v(xs.qbb3)={vdd}

@@ -94,7 +94,7 @@ tran 20p 11.2n 0 uic
 meas tran tclkin when v(clk)=v(half) rise=1
 meas tran tclkpin when v(xs.xbank.clk0)=v(half) rise=1
 let lag = tclkpin - tclkin + 50p
-meas tran tbefore when v(xs.p0)=v(xs.n0) td=1n rise=2
+meas tran tbefore when v(xs.p0)=v(xs.n0) td=1n rise=1
 meas tran trise when v(xs.p0)=v(xs.n0) td=5.2n rise=1
 meas tran tfall when v(xs.p0)=v(xs.n0) td=5.2n fall=1
 meas tran tlast when v(xs.p0)=v(xs.n0) td=5.2n rise=4

@@ -37,7 +37,7 @@ mc-core: cosim
 # =============================================================================
 
 # Each configuration in signoff/, whole; the open items are printed after.
-signoff: cosim
+signoff: cosim layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    $(SIGNOFF) run $$config || exit 1; \
 	done

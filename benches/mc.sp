@@ -1,64 +1,256 @@
 * mc bench: coarse-fine decisions at maximum frequency, sampled across the phase-0 hand-over
 .include spice/ring8.sp
-.include spice/sense_bank.sp
 .include spice/bank_route.sp
-.include spice/slice.sp
+.include benches/bank_nine.sp
+
+* ring, counter and the nine amplifiers that read phase 0 and the counter
+.subckt mc_cut vin clk f0 ca1 ca2 ca3 ca4 cb1 cb2 cb3 cb4 vdd vss
+xtune vin vtune vss tune_net
+xring p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vdd vtune ring8
+xcore n7 p7 qa1 qa2 qa3 qa4 qab1 qab2 qab3 qab4
++ qb1 qb2 qb3 qb4 qbb1 qbb2 qbb3 qbb4 vdd vss counter_core
+xroute qa1 qa2 qa3 qa4 qab1 qab2 qab3 qab4
++ qb1 qb2 qb3 qb4 qbb1 qbb2 qbb3 qbb4 vss bank_route
+xbank p0 qb1 qa1 qb2 qa2 qb3 qa3 qb4 qa4
++ n0 qbb1 qab1 qbb2 qab2 qbb3 qab3 qbb4 qab4
++ p1 p2 p3 p4 p5 p6 p7 n1 n2 n3 n4 n5 n6 n7
++ clk
++ f0 cb1 ca1 cb2 ca2 cb3 ca3 cb4 ca4
++ vdd vss bank_nine
+xcf0  f0  vss cparasitic c=5f
+xcca1 ca1 vss cparasitic c=5f
+xcca2 ca2 vss cparasitic c=5f
+xcca3 ca3 vss cparasitic c=5f
+xcca4 ca4 vss cparasitic c=5f
+xccb1 cb1 vss cparasitic c=5f
+xccb2 cb2 vss cparasitic c=5f
+xccb3 cb3 vss cparasitic c=5f
+xccb4 cb4 vss cparasitic c=5f
+.ends mc_cut
 
 * supply and full-scale input
-vdd vdd 0 {vdd}
+vdd   vdd  0 {vdd}
 vhalf half 0 {vdd/2}
-vsrc src 0 dc 0
-rsrc src vin 500
+vsrc  src  0 dc 0
+rsrc  src  vin 500
 
-* sampling clock, 100 ps edges through 50 ohm
-* e0 resets the readout and takes the base sample, e1 to e16 are the
-* sixteen scored instants and e17 to e19 flush the readout, whose own
-* decisions are not scored and may come 1.5 ns apart. The first pass clocks
-* at e0 alone and finds the ring's edges; the others wait beyond its end
-* until the second pass places them.
+* digital levels
+.model clock_logic adc_bridge (in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1e-12 fall_delay=1e-12)
+.model ring_logic  adc_bridge (in_low=-1e-3 in_high=1e-3 rise_delay=1e-12 fall_delay=1e-12)
+.model clock_out   dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=100e-12 t_fall=100e-12)
+.model buffer0     d_buffer   (rise_delay=1e-12 fall_delay=1e-12)
+.model invert      d_inverter (rise_delay=1e-12 fall_delay=1e-12)
+.model or2         d_or       (rise_delay=1e-12 fall_delay=1e-12)
+
+* base sample, 100 ps edges
+* It resets the readout and takes s(0); the pass-2 instants follow from it.
 .param e0=3n
-.param e1=205n e2=210n e3=215n e4=220n e5=225n
-.param e6=230n e7=235n e8=240n e9=245n e10=250n
-.param e11=255n e12=260n e13=265n e14=270n e15=275n
-.param e16=280n e17=285n e18=290n e19=295n
-vclk clk_src 0 pwl(0 0 {e0} 0 {e0+100p} {vdd} {e0+1.1n} {vdd} {e0+1.2n} 0
-+ {e1} 0 {e1+100p} {vdd} {e1+1.1n} {vdd} {e1+1.2n} 0
-+ {e2} 0 {e2+100p} {vdd} {e2+1.1n} {vdd} {e2+1.2n} 0
-+ {e3} 0 {e3+100p} {vdd} {e3+1.1n} {vdd} {e3+1.2n} 0
-+ {e4} 0 {e4+100p} {vdd} {e4+1.1n} {vdd} {e4+1.2n} 0
-+ {e5} 0 {e5+100p} {vdd} {e5+1.1n} {vdd} {e5+1.2n} 0
-+ {e6} 0 {e6+100p} {vdd} {e6+1.1n} {vdd} {e6+1.2n} 0
-+ {e7} 0 {e7+100p} {vdd} {e7+1.1n} {vdd} {e7+1.2n} 0
-+ {e8} 0 {e8+100p} {vdd} {e8+1.1n} {vdd} {e8+1.2n} 0
-+ {e9} 0 {e9+100p} {vdd} {e9+1.1n} {vdd} {e9+1.2n} 0
-+ {e10} 0 {e10+100p} {vdd} {e10+1.1n} {vdd} {e10+1.2n} 0
-+ {e11} 0 {e11+100p} {vdd} {e11+1.1n} {vdd} {e11+1.2n} 0
-+ {e12} 0 {e12+100p} {vdd} {e12+1.1n} {vdd} {e12+1.2n} 0
-+ {e13} 0 {e13+100p} {vdd} {e13+1.1n} {vdd} {e13+1.2n} 0
-+ {e14} 0 {e14+100p} {vdd} {e14+1.1n} {vdd} {e14+1.2n} 0
-+ {e15} 0 {e15+100p} {vdd} {e15+1.1n} {vdd} {e15+1.2n} 0
-+ {e16} 0 {e16+100p} {vdd} {e16+1.1n} {vdd} {e16+1.2n} 0
-+ {e17} 0 {e17+100p} {vdd} {e17+1.1n} {vdd} {e17+1.2n} 0
-+ {e18} 0 {e18+100p} {vdd} {e18+1.1n} {vdd} {e18+1.2n} 0
-+ {e19} 0 {e19+100p} {vdd} {e19+1.1n} {vdd} {e19+1.2n} 0)
-rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 {e0+0.5n} 0 {e0+0.6n} {vdd})
-rrst rst_src rst_n 2k
-crst rst_n 0 5f
+vbase base 0 pwl(0 0 {e0} 0 {e0+100p} {vdd} {e0+1.1n} {vdd} {e0+1.2n} 0)
+abase [base] [dbase] clock_logic
+vrst  rst_src 0 pwl(0 0 {e0+0.5n} 0 {e0+0.6n} {vdd})
+rrst  rst_src rst_n 2k
+crst  rst_n 0 5f
 
-* slice and readout
-xs vin clk f0 f1 f2 f3 f4 f5 f6 f7 ca1 ca2 ca3 ca4 cb1 cb2 cb3 cb4 vdd 0 slice
+* clock through 50 ohm
+aclock [dclock] [clk_src] clock_out
+rclk   clk_src clk 50
+
+* ring, counter and amplifiers
+xs vin clk f0 ca1 ca2 ca3 ca4 cb1 cb2 cb3 cb4 vdd 0 mc_cut
+
+* placement parameters, set by pass 1
+* d1..d16 run from the trigger crossing to the instant's digital edge; half
+* is 1 where the trigger is the opposite crossing half a period earlier,
+* 2 where it is the same kind a period earlier.
+.param pass=1 half=1 gap=2n tap=150p
+.param d1=0.5n d2=0.5n d3=0.5n d4=0.5n d5=0.5n d6=0.5n d7=0.5n d8=0.5n
+.param d9=0.5n d10=0.5n d11=0.5n d12=0.5n d13=0.5n d14=0.5n d15=0.5n d16=0.5n
+
+.if (pass == 1)
+abaseonly dbase dclock buffer0
+.else
+* scored instants
+* Each instant's clock edge is fired by the ring's own phase-0 crossing, a
+* half or whole period ahead, so the clock pulses that slow the ring cannot
+* move the instants off their planned offsets. An instant arms a window
+* gap after the one before, takes the first trigger crossing of its kind
+* in it, holds its pulse for 1.1 ns and stays cleared until the window
+* closes.
+bphase0 phase0 0 v=v(xs.p0)-v(xs.n0)
+aphase0 [phase0] [high0] ring_logic
+alow0   high0 low0 invert
+.if (half == 1)
+atrigr  low0  trig_rise buffer0
+atrigf  high0 trig_fall buffer0
+.else
+atrigr  high0 trig_rise buffer0
+atrigf  low0  trig_fall buffer0
+.endif
+apullup one pullup
+.model pullup     d_pullup
+.model arm_window d_buffer (rise_delay={gap} fall_delay={gap+2.2n})
+.model hold       d_buffer (rise_delay=1.1n fall_delay=3.5n)
+.model fire1  d_dff (clk_delay={d1} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
+.model fire2  d_dff (clk_delay={d2} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
+.model fire3  d_dff (clk_delay={d3} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
+.model fire4  d_dff (clk_delay={d4} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
+.model fire5  d_dff (clk_delay={d5} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
+.model fire6  d_dff (clk_delay={d6} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
+.model fire7  d_dff (clk_delay={d7} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
+.model fire8  d_dff (clk_delay={d8} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
+.model fire9  d_dff (clk_delay={d9} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
+.model fire10 d_dff (clk_delay={d10} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
+.model fire11 d_dff (clk_delay={d11} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
+.model fire12 d_dff (clk_delay={d12} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
+.model fire13 d_dff (clk_delay={d13} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
+.model fire14 d_dff (clk_delay={d14} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
+.model fire15 d_dff (clk_delay={d15} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
+.model fire16 d_dff (clk_delay={d16} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
+
+aarm1    dbase  arm1   arm_window
+aidle1   arm1   idle1  invert
+ahold1   q1     held1  hold
+aclear1  [idle1 held1] clear1 or2
+afire1   one trig_rise NULL clear1 q1 NULL fire1
+
+aarm2    q1     arm2   arm_window
+aidle2   arm2   idle2  invert
+ahold2   q2     held2  hold
+aclear2  [idle2 held2] clear2 or2
+afire2   one trig_rise NULL clear2 q2 NULL fire2
+
+aarm3    q2     arm3   arm_window
+aidle3   arm3   idle3  invert
+ahold3   q3     held3  hold
+aclear3  [idle3 held3] clear3 or2
+afire3   one trig_rise NULL clear3 q3 NULL fire3
+
+aarm4    q3     arm4   arm_window
+aidle4   arm4   idle4  invert
+ahold4   q4     held4  hold
+aclear4  [idle4 held4] clear4 or2
+afire4   one trig_rise NULL clear4 q4 NULL fire4
+
+aarm5    q4     arm5   arm_window
+aidle5   arm5   idle5  invert
+ahold5   q5     held5  hold
+aclear5  [idle5 held5] clear5 or2
+afire5   one trig_rise NULL clear5 q5 NULL fire5
+
+aarm6    q5     arm6   arm_window
+aidle6   arm6   idle6  invert
+ahold6   q6     held6  hold
+aclear6  [idle6 held6] clear6 or2
+afire6   one trig_rise NULL clear6 q6 NULL fire6
+
+aarm7    q6     arm7   arm_window
+aidle7   arm7   idle7  invert
+ahold7   q7     held7  hold
+aclear7  [idle7 held7] clear7 or2
+afire7   one trig_rise NULL clear7 q7 NULL fire7
+
+aarm8    q7     arm8   arm_window
+aidle8   arm8   idle8  invert
+ahold8   q8     held8  hold
+aclear8  [idle8 held8] clear8 or2
+afire8   one trig_rise NULL clear8 q8 NULL fire8
+
+aarm9    q8     arm9   arm_window
+aidle9   arm9   idle9  invert
+ahold9   q9     held9  hold
+aclear9  [idle9 held9] clear9 or2
+afire9   one trig_fall NULL clear9 q9 NULL fire9
+
+aarm10   q9     arm10  arm_window
+aidle10  arm10  idle10 invert
+ahold10  q10    held10 hold
+aclear10 [idle10 held10] clear10 or2
+afire10  one trig_fall NULL clear10 q10 NULL fire10
+
+aarm11   q10    arm11  arm_window
+aidle11  arm11  idle11 invert
+ahold11  q11    held11 hold
+aclear11 [idle11 held11] clear11 or2
+afire11  one trig_fall NULL clear11 q11 NULL fire11
+
+aarm12   q11    arm12  arm_window
+aidle12  arm12  idle12 invert
+ahold12  q12    held12 hold
+aclear12 [idle12 held12] clear12 or2
+afire12  one trig_fall NULL clear12 q12 NULL fire12
+
+aarm13   q12    arm13  arm_window
+aidle13  arm13  idle13 invert
+ahold13  q13    held13 hold
+aclear13 [idle13 held13] clear13 or2
+afire13  one trig_fall NULL clear13 q13 NULL fire13
+
+aarm14   q13    arm14  arm_window
+aidle14  arm14  idle14 invert
+ahold14  q14    held14 hold
+aclear14 [idle14 held14] clear14 or2
+afire14  one trig_fall NULL clear14 q14 NULL fire14
+
+aarm15   q14    arm15  arm_window
+aidle15  arm15  idle15 invert
+ahold15  q15    held15 hold
+aclear15 [idle15 held15] clear15 or2
+afire15  one trig_fall NULL clear15 q15 NULL fire15
+
+aarm16   q15    arm16  arm_window
+aidle16  arm16  idle16 invert
+ahold16  q16    held16 hold
+aclear16 [idle16 held16] clear16 or2
+afire16  one trig_fall NULL clear16 q16 NULL fire16
+
+* readout flush, 2.2 ns after the last instant and 1.5 ns apart
+.model flush1 d_buffer (rise_delay=2.2n fall_delay=2.2n)
+.model flush2 d_buffer (rise_delay=3.7n fall_delay=3.7n)
+.model flush3 d_buffer (rise_delay=5.2n fall_delay=5.2n)
+.model flush4 d_buffer (rise_delay=5.6n fall_delay=5.6n)
+aflush1 q16 fl1 flush1
+aflush2 q16 fl2 flush2
+aflush3 q16 fl3 flush3
+aflush4 q16 fl4 flush4
+adone [fl4] [done] clock_out
+rdone done 0 1meg
+
+.model or_clock d_or (rise_delay=1e-12 fall_delay=1e-12)
+aclockor [dbase q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 fl1 fl2 fl3] dclock or_clock
+
+* phases 1 to 7, sampled ideally
+* Their amplifiers stay as input stages in the bank, so their decisions are
+* taken by ideal latches 58 ps after the pin instant, where the phase-0
+* amplifier flips at the slow corners. A latch off by that much moves the fine
+* code by one step at most, which the score allows.
+bphase1 phase1 0 v=v(xs.p1)-v(xs.n1)
+bphase2 phase2 0 v=v(xs.p2)-v(xs.n2)
+bphase3 phase3 0 v=v(xs.p3)-v(xs.n3)
+bphase4 phase4 0 v=v(xs.p4)-v(xs.n4)
+bphase5 phase5 0 v=v(xs.p5)-v(xs.n5)
+bphase6 phase6 0 v=v(xs.p6)-v(xs.n6)
+bphase7 phase7 0 v=v(xs.p7)-v(xs.n7)
+aphases [phase1 phase2 phase3 phase4 phase5 phase6 phase7] [high1 high2 high3 high4 high5 high6 high7] ring_logic
+.model aperture d_buffer (rise_delay={tap} fall_delay={tap})
+.model fine_latch d_dff (clk_delay=100e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
+asample dclock sample aperture
+afine1 high1 sample NULL NULL df1 NULL fine_latch
+afine2 high2 sample NULL NULL df2 NULL fine_latch
+afine3 high3 sample NULL NULL df3 NULL fine_latch
+afine4 high4 sample NULL NULL df4 NULL fine_latch
+afine5 high5 sample NULL NULL df5 NULL fine_latch
+afine6 high6 sample NULL NULL df6 NULL fine_latch
+afine7 high7 sample NULL NULL df7 NULL fine_latch
+
+* readout
 * The co-simulated readout cannot be restarted after a transient, so it is
 * left out of the first pass. It has no timed events of its own: a
 * co-simulated model with internal delays stops ngspice with a time
 * reversal when a transient step is retried across one of them.
-.param pass=1
-.if (pass == 2)
-.model to_logic  adc_bridge (in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1e-12 fall_delay=1e-12)
 .model to_analog dac_bridge (out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise=20e-12 t_fall=20e-12)
 .model readout   d_cosim    (simulation="ivlng" delay=1e-12 sim_args=["$ROOT/build/cosim/readout_cosim"])
-abridge_in [clk rst_n f7 f6 f5 f4 f3 f2 f1 f0 ca4 ca3 ca2 ca1 cb4 cb3 cb2 cb1]
-+          [dclk drst df7 df6 df5 df4 df3 df2 df1 df0 da4 da3 da2 da1 db4 db3 db2 db1] to_logic
+abridge_in [clk rst_n f0 ca4 ca3 ca2 ca1 cb4 cb3 cb2 cb1]
++          [dclk drst df0 da4 da3 da2 da1 db4 db3 db2 db1] clock_logic
 areadout   [dclk drst df7 df6 df5 df4 df3 df2 df1 df0 da4 da3 da2 da1 db4 db3 db2 db1]
 +          [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dvalid] readout
 abridge_out [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dvalid] [c7 c6 c5 c4 c3 c2 c1 c0 valid] to_analog
@@ -78,86 +270,96 @@ option numdgt=7
 
 * The figures are counts against this run's own waveform, so both passes
 * use the default relative tolerance and keep the default truncation
-* tolerance that ngspice would lower for the readout's bridges.
+* tolerance that ngspice would lower for the bridges.
 option reltol=1e-3
 set xtrtol=7
 
-* pass 1: clock lag, ring period and edges around the base sample
-* lag runs from the start of a source edge to its crossing at the phase-0
-* amplifier's clock pin. The ring runs slower while the clock is high,
-* because the bank's input pairs then conduct, so each clock pulse delays
-* it by a step that is taken from the crossings before and after e0. The
-* crossing after it must come a full nanosecond after the pulse ends, or
-* part of the step is missed.
-save v(clk) v(half) v(xs.xbank.clk0) v(xs.p0) v(xs.n0)
-tran 20p 11.2n 0 uic
-meas tran tclkin when v(clk)=v(half) rise=1
-meas tran tclkpin when v(xs.xbank.clk0)=v(half) rise=1
-let lag = tclkpin - tclkin + 50p
-meas tran tbefore when v(xs.p0)=v(xs.n0) td=1n rise=1
-meas tran trise when v(xs.p0)=v(xs.n0) td=5.2n rise=1
-meas tran tfall when v(xs.p0)=v(xs.n0) td=5.2n fall=1
-meas tran tlast when v(xs.p0)=v(xs.n0) td=5.2n rise=4
-let period = (tlast - trise)/3
-let delay = trise - tbefore - floor((trise - tbefore)/period + 0.5)*period
+* pass 1: clock lag and ring period
+* lag runs from a digital clock edge to its crossing at the phase-0
+* amplifier's pin. The period is taken a nanosecond after the base pulse,
+* once the ring has recovered from it.
+save v(clk_src) v(half) v(xs.xbank.clk0) v(xs.p0) v(xs.n0)
+tran 20p 9.6n 0 uic
+meas tran tsource when v(clk_src)=v(half) rise=1
+meas tran tpin when v(xs.xbank.clk0)=v(half) rise=1
+meas tran tfirst when v(xs.p0)=v(xs.n0) td=5.2n rise=1
+meas tran tthird when v(xs.p0)=v(xs.n0) td=5.2n rise=3
+meas tran tfall1 when v(xs.p0)=v(xs.n0) td=5.2n fall=1
+meas tran tfall2 when v(xs.p0)=v(xs.n0) td=5.2n fall=2
+let lag = tpin - tsource + 50p
+let period = (tthird - tfirst)/2
+
+* phase 0's high and low times differ by some tens of picoseconds
+let high = tfall1 - tfirst
+if high lt 0
+  let high = tfall2 - tfirst
+end
+let low = period - high
+let shorter = high
+if low lt high
+  let shorter = low
+end
+let lag_ps = lag*1e12
 let period_ps = period*1e12
-let delay_ps = delay*1e12
 echo "first_pass_period_ps = $&period_ps"
-echo "first_pass_pulse_delay_ps = $&delay_ps"
+echo "clock_lag_ps = $&lag_ps"
+
+* trigger a half period ahead where the delay that remains is long enough
+let halves = 1
+if shorter - 108.5p - lag lt 50p
+  let halves = 2
+end
+echo "trigger_half_periods = $&halves"
 
 * pass 2 instants
-* Each instant takes the earliest crossing, rising or falling, whose pin
-* lies at least 2.01 ns after the one before, until a kind has eight. The
-* eight pins of a kind lie 11 ps apart from 100 to 23 ps before their
-* crossings, around the point near 62 ps before it where the phase-0
-* amplifier flips at the slow corners. The nearest come first, because the
-* placement error grows with each pulse.
-let rises = 0
-let falls = 0
-let prev = tclkpin
+* The first eight instants belong to rising phase-0 crossings and the last
+* eight to falling ones, which keeps them closer than alternate kinds. The
+* eight of a kind are planned 11 ps apart from 108 to 31 ps before their
+* crossings. They land some 12 ps later, because a trigger crossing is seen
+* at the first time point past it, so they straddle the point 50 to 65 ps
+* before the crossing where the phase-0 amplifier flips at the slow
+* corners.
+let shortest = 1
+let longest = 0
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  let pair = floor(rises/2)
-  let offrise = -62p + (2*(rises - 2*pair) - 1)*(5.5p + 11p*pair)
-  let pair = floor(falls/2)
-  let offfall = -62p + (2*(falls - 2*pair) - 1)*(5.5p + 11p*pair)
-  let pinfall = tfall + ($k - 1)*delay + ceil((prev + 2.01n - offfall - tfall - ($k - 1)*delay)/period)*period + offfall
-  let pinrise = trise + ($k - 1)*delay + ceil((prev + 2.01n - offrise - trise - ($k - 1)*delay)/period)*period + offrise
-  let userise = 1
-  if falls lt 8
-    if pinfall lt pinrise
-      let userise = 0
-    end
-    if rises ge 8
-      let userise = 0
+  let rank = $k - 1 - 8*floor(($k - 1)/8)
+  let pair = floor(rank/2)
+  let offset = -70p + (2*(rank - 2*pair) - 1)*(5.5p + 11p*pair)
+  let lead = period
+  if halves eq 1
+    let lead = high
+    if $k le 8
+      let lead = low
     end
   end
-  if userise eq 1
-    let pin = pinrise
-    let planned_ps = offrise*1e12
-    let rises = rises + 1
-  else
-    let pin = pinfall
-    let planned_ps = offfall*1e12
-    let falls = falls + 1
-  end
-  let inst = pin - lag
-  alterparam e$k = $&inst
+  let delay = lead + offset - lag
+  alterparam d$k = $&delay
+  let planned_ps = offset*1e12
   echo "planned_offset_ps_$k = $&planned_ps"
-  let prev = pin
+  if delay lt shortest
+    let shortest = delay
+  end
+  if delay gt longest
+    let longest = delay
+  end
 end
-let last = prev - lag
-let f1 = last + 2.01n
-let f2 = last + 3.51n
-let f3 = last + 5.01n
-alterparam e17 = $&f1
-alterparam e18 = $&f2
-alterparam e19 = $&f3
-let tend = f3 + lag + 100p
 
-* pass 2, with the readout
+* instants at least 2.05 ns apart at the pin
+let spacing = 2.05n - shortest
+if spacing lt 1.5n
+  let spacing = 1.5n
+end
+let aperture = lag + 58p
+alterparam half = $&halves
+alterparam gap = $&spacing
+alterparam tap = $&aperture
+let tend = 3.2n + 16*(spacing + 2*period + longest) + 7n + lag
+
+* pass 2, with the readout, stopped once the flush has ended
 alterparam pass = 2
 reset
-save v(clk) v(half) v(valid) v(f0) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(xs.xbank.clk0) v(xs.qa1) v(xs.qab1) v(xs.qb1) v(xs.qbb1) v(xs.p0) v(xs.p1) v(xs.p2) v(xs.p3) v(xs.p4) v(xs.p5) v(xs.p6) v(xs.p7) v(xs.n0) v(xs.n1) v(xs.n2) v(xs.n3) v(xs.n4) v(xs.n5) v(xs.n6) v(xs.n7)
+save v(clk) v(half) v(valid) v(f0) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(done) v(xs.xbank.clk0) v(xs.qa1) v(xs.qab1) v(xs.qb1) v(xs.qbb1) v(xs.p0) v(xs.p1) v(xs.p2) v(xs.p3) v(xs.p4) v(xs.p5) v(xs.p6) v(xs.p7) v(xs.n0) v(xs.n1) v(xs.n2) v(xs.n3) v(xs.n4) v(xs.n5) v(xs.n6) v(xs.n7)
+stop when v(done) > 0.5
 tran 20p $&tend 0 uic
 wrdata mc_wave v(clk) v(half) v(valid) v(f0) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(xs.xbank.clk0) v(xs.qa1) v(xs.qab1) v(xs.qb1) v(xs.qbb1) v(xs.p0) v(xs.p1) v(xs.p2) v(xs.p3) v(xs.p4) v(xs.p5) v(xs.p6) v(xs.p7) v(xs.n0) v(xs.n1) v(xs.n2) v(xs.n3) v(xs.n4) v(xs.n5) v(xs.n6) v(xs.n7)
 .endc

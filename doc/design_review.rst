@@ -9,7 +9,10 @@ it showed in the last sign-off run.
 
 Findings 14 and 15 come from a second review of the plan, which worked its
 cases by hand. Finding 14 was then shown in simulation (doc/failures.rst,
-failure 15); finding 15 waits for the model.
+failure 15); finding 15 waits for the model. Findings 16 to 24 come from a
+review of the first cut, which read its netlists, benches, measurement code
+and the waveforms of one CI run. Finding 25 of that review concerns the
+model and is taken up with it.
 
 .. list-table::
    :header-rows: 1
@@ -44,9 +47,10 @@ failure 15); finding 15 waits for the model.
      - Instants fixed before the run drift by about 0.6 period over sixteen
        samples, so a late counter is never sampled in its window.
      - blocks counter_decisions
-     - Two passes of the same mismatch sample. The second places sixteen
-       instants 0 to 0.0875 T after alternate phase-0 edges, 0.0125 T apart.
-       The passes now place their instants as in finding 14.
+     - Two passes of the same mismatch sample. The first finds the clock's
+       lag and the ring's period; in the second each scored clock edge is
+       fired by the ring's own phase-0 crossing half a period ahead, so the
+       instants cannot drift (doc/failures.rst, failure 18).
      - mc bench, which prints where each instant fell
      - covered
    * - 4
@@ -112,11 +116,10 @@ failure 15); finding 15 waits for the model.
        start within 100 ns. Holding it below that caps the tuning range at
        slow_hot near 400 MHz, short of the 500 MHz row.
      - blocks tuning_range or ring_startup
-     - None in this plan. The network now favours start-up. A start-up aid,
-       an isolated NMOS bulk on vtune, or a network whose Rgnd returns to
-       the supply are candidates for the next review.
+     - A start-up aid (start_aid) detects a stopped ring and kicks phase 3,
+       so start-up no longer rests on the stopped ring's gain (finding 21).
      - startup and tune benches at every corner
-     - open, found in design (failure 1)
+     - covered; start-up within 7.2 ns at every corner, tuning range met
    * - 12
      - At slow_cold with the input at 0 V the phase common mode falls to
        about 0.57 V and a sense amplifier takes up to 2.8 ns on a
@@ -143,13 +146,11 @@ failure 15); finding 15 waits for the model.
        the hand-over, where an old reading selects the counter that is about
        to toggle, is never sampled.
      - blocks counter_decisions
-     - The mc bench runs each sample three times. The second pass sweeps
-       the clock pin from 0.175 T before the crossing to 0.125 T after it
-       in steps of 0.1 T on each kind of edge; the scored third pass repeats
-       that sweep and adds four instants that split the step where the
-       reading changed. The bench gives no figure unless both readings occur
-       on rising and on falling edges, and the reference phase is taken at
-       the pin moved by the amplifier's own delay.
+     - The scored pass places eight instants on rising and eight on falling
+       phase-0 crossings, 11 ps apart around the flip, each fired by the
+       ring's own crossing. The bench gives no figure unless both readings
+       occur on rising and on falling edges, and the reference phase is
+       taken at the pin moved by the amplifier's own delay.
      - mc bench; project row counter_handover (mc.handover_reads, at least
        1) at slow_hot and slow_cold over 20 samples
      - covered
@@ -163,3 +164,85 @@ failure 15); finding 15 waits for the model.
        at every corner.
      - model bench (later work)
      - not yet covered (model not built)
+   * - 16
+     - settle_fraction took the bit's value half a period after its edge as
+       final, so a bit 1 that never toggles read 0.000 T and one settling
+       0.6 T late read 0.12 T.
+     - row cannot fail
+     - A1 is timed from rising and B1 from falling phase-0 crossings, with
+       the final level taken just before the next crossing of the same
+       kind and exactly one transition in between, or no figure.
+     - settle bench; make test-measure (a bit 0.6 T late, a stuck bit,
+       swapped edges, garbled input)
+     - covered
+   * - 17
+     - The mean of sixteen first differences is (s16 - s0)/16, so a slip
+       inside the window or a dead fine decode passes code_error.
+     - main function at tt cannot be seen failing
+     - Project row slice_samples (dc.sample_errors, max 0): each d(k)
+       against the ring's own phase advance between its sampling instants,
+       error beyond one code.
+     - dc bench at tt; make test-measure (dead fine decode, mid-window slip)
+     - covered, 0 errors at tt
+   * - 18
+     - The 10 ns excursion to vdd never stopped the ring, so restart_ns was a
+       running ring recovering its frequency.
+     - misleading figure
+     - The startup bench holds vdd for 130 ns (20 periods of the slowest
+       ring at 0.8 V), prints stopped and f at vdd, and gives restart_ns
+       only from a stop.
+     - startup bench at every corner; make test-measure
+     - covered; the ring does not stop at vdd at any corner (datasheet
+       section 5), so no restart figure is printed
+   * - 19
+     - No CI bench showed the counter leaving power-up.
+     - untested claim
+     - The settle bench ramps the supply from 0 in 1 ns with the counter,
+       its route and the nine amplifiers, and project row counter_powerup
+       holds the periods until the counter counts in step at 2.
+     - settle bench at slow_hot and slow_cold; make test-measure
+     - covered; met on the schematic, missed on the extracted core
+       (signoff/pending)
+   * - 20
+     - No netlist loaded the route from the counter to sense channels 8 to
+       15, and B1 settled in 0.296 T at slow_cold on the schematic against
+       a 0.25 T budget.
+     - misses counter_settle once extracted
+     - Route load in the slice (bank_route), bank channels from bit 1
+       outwards, faster q fall, larger stacks and buffer, buffer tap one
+       stage ahead of phase 0 (doc/failures.rst, failure 16).
+     - settle at both slow corners; make crossings
+     - covered; 0.248 and 0.239 T on the schematic, and on the extracted
+       core see datasheet section 5
+   * - 21
+     - The pending reason for tuning_range did not fit the project's
+       figures, and no attempt was recorded.
+     - row open without analysis
+     - Attempt 2: a start-up aid (start_aid) kicks a stopped ring, which
+       allows ring devices of 0.15 um and a network gain of 0.41.
+     - tune at every corner, startup at every corner
+     - covered; 522.2 MHz at slow_hot, row met (datasheet section 3)
+   * - 22
+     - The sign-off took about 310 CPU-minutes, past what a 2-core CI
+       machine can run in 120 minutes.
+     - blocks landing on a 2-core machine
+     - tune and startup on the ring with its loads, settle and mc on the
+       nine-amplifier cut, mc in two passes.
+     - CPU of every bench and of make test, datasheet section 6
+     - covered
+   * - 23
+     - At sf the enables of bit 2 (qb1, qbb1) overlap above mid-rail on
+       falling edges, so A2 and B2 are transparent together.
+     - risk to ramp_slips and counter_decisions at a crossing
+     - Bit 2's enables come through skewed buffers whose falling output
+       leads at every corner.
+     - make crossings: settle and the core's count bench at sf
+     - covered (doc/crossings.rst)
+   * - 24
+     - One noise current sized for the whole ring was injected at all
+       sixteen nodes, counting the noise about sixteen times in power.
+     - optimistic ring_startup
+     - Each node's source carries the whole ring's noise divided by the
+       square root of sixteen; the sizing is an estimate.
+     - startup bench at every corner
+     - covered; 7.18 ns at slow_cold with the start-up aid

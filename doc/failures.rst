@@ -167,3 +167,68 @@ both occur. A clock generator co-simulated in Icarus, which would have
 followed phase 0 in one pass, was tried first; its timed events stopped
 ngspice with a time reversal whenever a transient step was retried across
 one of them, since the co-simulation cannot step back.
+
+16. Counter too slow once its route to the bank was loaded
+-----------------------------------------------------------
+
+No netlist carried the route from the counter outputs to sense channels 8
+to 15, about 48 um for qb1 at the bank's 4 um pitch. With it at 0.2 fF/um,
+bit 1 settled in 0.296 T at slow_cold against the 0.25 T schematic budget,
+and every q fall was slowed by the power-up holding PMOS (134 to 158 ps of
+fall against 70 to 90 ps of rise at slow_hot). Fix: the route is a cell of
+the slice (bank_route), the bank reads the counter from bit 1 outwards, the
+q holding PMOS is minimum width and the power-up imbalance comes from the
+qb holder's length (0.39 um), the falling stacks are 1.1 um, the buffer's
+input pair is 1.1 um, and the buffer taps phase 7, one stage ahead of phase
+0. The settle bench (supply ramped from 0) then gives 0.248 T at slow_hot
+and 0.239 T at slow_cold on the schematic.
+
+17. Start-up aid kicked a running ring
+--------------------------------------
+
+The start-up aid's first detector, a stack on p3 and n3 returned to ground,
+read a ring at vdd input, whose rail sits near 0.6 V and whose swing is
+small, as stopped, and kicked it again every few nanoseconds. Fix: the
+stack's source returns to vtune, so it compares the phases with the rail
+that the ring actually sees. Scratch runs without noise then showed one
+kick at power-up at every corner and none at 0 V, 0.8 V or vdd input.
+
+18. mc instants drifted off the hand-over
+-----------------------------------------
+
+The mc bench placed its sixteen instants from the ring's edges in a short
+first pass, moving each by the step that one clock pulse costs the ring.
+That step depends on the ring's phase under the pulse, and the first pass's
+single pulse landed at another phase than the scored ones. On the present
+design the pass-1 step read 57 to 59 ps where about 42 ps held, so each
+instant fell 15 to 20 ps later than the one before, the offsets ran from
+-66 to +200 ps, and falling edges never read the old phase 0. Taking the
+step from another crossing did not help. Fix: each scored clock edge is
+fired by the ring's own phase-0 crossing half a period ahead, through a
+chain of XSPICE flip-flops whose delays the first pass sets, so the pulses
+no longer accumulate an error. The bench also moved onto the nine-amplifier
+cut, with ideal latches for phases 1 to 7.
+
+19. Magic exits 0 after an error in the layout script
+-----------------------------------------------------
+
+A Tcl error in the layout script left Magic at its prompt, which reads end
+of input and exits with status 0, so make layout passed with a stale or
+partial GDS. Fix: the rule removes build/layout first, checks that the
+script printed the cell's size and that the GDS exists, and fails
+otherwise.
+
+20. Extracted counter slower than its budget
+--------------------------------------------
+
+The first drawn core settled bit 1 in 0.50 T at slow_hot, extracted,
+because the latch outputs ran long parallel tracks. After the latch ports
+moved to metal 3 between the metal-1 tracks it gave 0.383 and 0.397 T at
+slow_hot and slow_cold. The resized core of failure 16, drawn again, gives
+0.394 and 0.380 T (settle bench, extracted, signoff sim of 2026-12-22)
+against 0.248 and 0.239 T on its schematic, 0.15 T more than the 0.07 T
+that the plan allows for extraction. Each latch's q and qb run side by side
+and couple by 3.0 to 3.3 fF, which counts double because they swing
+opposite. The same coupling unbalances the power-up state, so the counter
+needs 5.4 and 9.5 periods to count in step at slow_hot and slow_cold
+against 0.02 and 0.10 on the schematic.

@@ -8,8 +8,9 @@ CORNERS := tt slow_hot slow_cold fast_cold
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/crossings.mk
 
-.PHONY: sim-typ corners mc-core test signoff layout model-check logic pnr datasheet
+.PHONY: sim-typ corners mc-core crossings test signoff layout model-check logic pnr datasheet
 
 # =============================================================================
 # Simulation

@@ -1,0 +1,1 @@
+* source_plain.sp   The benches' own input source, unchanged

@@ -19,7 +19,9 @@ set shown {
 # Rows of the configuration
 # =============================================================================
 
-# A [[spec]] block's figure, min, max and corners, each on a line of its own
+# A [[spec]] block's figure, min, max and corners, each on a line of its own.
+# signoff sim --corner judges every row at the corner it is given, so its
+# own verdicts in the logs are not used; a row is matched to its corners here.
 proc read_rows {config} {
     set rows {}
     set row {}

@@ -1,1 +1,3 @@
+* =============================================================================
 * source_plain.sp   The benches' own input source, unchanged
+* =============================================================================

@@ -1,0 +1,3 @@
+* =============================================================================
+* source_plain.sp   The benches' own input source, unchanged
+* =============================================================================

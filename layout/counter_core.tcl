@@ -18,7 +18,7 @@ set latch_devices {
     xps2  p     0.15  0.13   3      vdd     d       setb
     xps1  p     0.15  0.13   5      setb    en      vdd
     xpq1  p     2.4   0.13   7      vdd     setb    q
-    xpq2  p     0.15  0.13   9      q       qb      vdd
+    xpq2  p     0.6   0.13   9      q       qb      vdd
     xpb2  p     0.15  0.39  12      vdd     q       qb
     xpb1  p     2.4   0.13  15      qb      resetb  vdd
     xpr1  p     0.15  0.13  17      vdd     en      resetb
@@ -40,8 +40,8 @@ set latch_devices {
 
 #   name  type  w     l     column  left    gate    right
 set buffer_devices {
-    xp2   p     0.95  0.13   3      outp    outn    vdd
-    xp1   p     0.95  0.13   5      vdd     outp    outn
+    xp2   p     1.3   0.13   3      outp    outn    vdd
+    xp1   p     1.3   0.13   5      vdd     outp    outn
     xn2   n     1.1   0.13   1      vss     inn     outp
     xf1   n     0.15  0.13   3      outp    inp     vdd
     xf2   n     0.15  0.13   5      vdd     inn     outn
@@ -58,8 +58,11 @@ set enable_devices {
 
 # Channel tracks from the top. A PMOS terminal and an NMOS terminal on one
 # column reach their tracks from opposite sides, so where their nets differ
-# the PMOS net's track lies higher.
-set latch_tracks  {q dn qb db resetb d setb en}
+# the PMOS net's track lies higher. q and qb lie three tracks apart, as do d
+# and db, because each pair swings in opposite directions and their coupling
+# counts twice. q sits at the top and qb low, so that the PMOS columns of q
+# and the NMOS columns of qb stay short beside their complements.
+set latch_tracks  {q resetb d dn qb setb db en}
 set buffer_tracks {outn outp inp inn}
 set enable_tracks {in mid out}
 
@@ -77,7 +80,7 @@ set enable_upper {}
 # Grid
 # -----------------------------------------------------------------------------
 
-set pitch        0.55   ;# column pitch, metal-2 columns and device spacing
+set pitch        0.65   ;# column pitch, wide enough to part the q and qb columns
 set track_pitch  0.52   ;# 0.22 um metal-1 tracks
 set margin       0.8    ;# cell edge to column 0
 set row_gap      0.3    ;# between stacked cells
@@ -116,6 +119,11 @@ proc via2 {x y} {
 proc column_m2 {x y0 y1} {
     rect metal2 [expr {$x - 0.1}] [expr {min($y0, $y1) - 0.15}] \
         [expr {$x + 0.1}] [expr {max($y0, $y1) + 0.15}]
+}
+
+# a metal-2 column through every via point given
+proc column_span {x args} {
+    column_m2 $x [tcl::mathfunc::min {*}$args] [tcl::mathfunc::max {*}$args]
 }
 
 proc track_m1 {x0 x1 y} {
@@ -611,10 +619,10 @@ for {set bit 1} {$bit <= 4} {incr bit} {
         set top_qb  [track [expr {$bit + 1}] en]
         set top_qbb [track [expr {$bit + 1}] en]
     }
-    column_m2 $x_qa  $y_d [track $bit q]
-    column_m2 $x_qab [track $bit db] [track $bit qb]
-    column_m2 $x_qb  [track $bit db] $top_qb
-    column_m2 $x_qbb $y_d $top_qbb
+    column_span $x_qa  $y_d [track $bit q]
+    column_span $x_qab [track $bit db] [track $bit qb]
+    column_span $x_qb  [track $bit db] [track $bit q] $top_qb
+    column_span $x_qbb $y_d [track $bit qb] $top_qbb
 
     # output ports on their columns
     foreach {port x net} [list qa $x_qa q qab $x_qab qb qb $x_qb q qbb $x_qbb qb] {

@@ -21,7 +21,7 @@ xf1 vdd  inp outp vss sg13_lv_nmos w=0.15u l=0.13u  $ minimum, a wider follower 
 xf2 vdd  inn outn vss sg13_lv_nmos w=0.15u l=0.13u  $ as xf1
 
 * cross-coupled load
-xp1 outn outp vdd vdd sg13_lv_pmos w=0.95u l=0.13u  $ weak enough for the input pair to win, strong enough to drive bit 1
-xp2 outp outn vdd vdd sg13_lv_pmos w=0.95u l=0.13u  $ as xp1
+xp1 outn outp vdd vdd sg13_lv_pmos w=1.3u  l=0.13u  $ weak enough for the input pair to win, drives bit 1 and its drawn enable track
+xp2 outp outn vdd vdd sg13_lv_pmos w=1.3u  l=0.13u  $ as xp1
 
 .ends cc_buffer

@@ -9,13 +9,13 @@
 * falling output one gate after en instead of three. The holding PMOS of the
 * output gates is kept small so that these stacks win at once.
 *
-* The holding PMOS of q is about three times as strong as that of qb on
+* The holding PMOS of q is about twelve times as strong as that of qb on
 * purpose. Every NAND output rises with the supply at power-up, and a
 * balanced latch settles near its metastable point, which lies below
 * threshold at the slow corners and takes periods to resolve. The imbalance
-* makes the latch come up with q high. It is set by the length of the qb
-* device, so that the q device stays at minimum width and does not slow the
-* falling q.
+* makes the latch come up with q high. The drawn wiring adds about as much
+* load to q and qb as the devices do, which cut a threefold imbalance to a
+* few millivolts, so the q device is 0.6 um wide and the qb device long.
 
 .subckt gated_latch d db en q qb vdd vss
 
@@ -35,11 +35,11 @@ xnr2 nr     dn     vss vss sg13_lv_nmos w=0.65u l=0.13u  $ mirror of xns2
 
 * output gates, q = nand(setb, qb) and qb = nand(resetb, q)
 xpq1 q      setb   vdd vdd sg13_lv_pmos w=2.4u  l=0.13u  $ rising output, drives the sense amplifier and route
-xpq2 q      qb     vdd vdd sg13_lv_pmos w=0.15u l=0.13u  $ minimum, the falling q fights it
+xpq2 q      qb     vdd vdd sg13_lv_pmos w=0.6u  l=0.13u  $ power-up imbalance against the wiring, still weak against xdq1
 xnq1 q      qb     nq  vss sg13_lv_nmos w=0.35u l=0.13u  $ holds q low, the stack below does the switching
 xnq2 nq     setb   vss vss sg13_lv_nmos w=0.35u l=0.13u  $ matches xnq1
 xpb1 qb     resetb vdd vdd sg13_lv_pmos w=2.4u  l=0.13u  $ mirror of xpq1
-xpb2 qb     q      vdd vdd sg13_lv_pmos w=0.15u l=0.39u  $ three times xpq2's length for a defined power-up state
+xpb2 qb     q      vdd vdd sg13_lv_pmos w=0.15u l=0.39u  $ long and narrow for a defined power-up state
 xnb1 qb     q      nb  vss sg13_lv_nmos w=0.35u l=0.13u  $ mirror of xnq1
 xnb2 nb     resetb vss vss sg13_lv_nmos w=0.35u l=0.13u  $ mirror of xnq2
 

@@ -58,11 +58,13 @@ set enable_devices {
 
 # Channel tracks from the top. A PMOS terminal and an NMOS terminal on one
 # column reach their tracks from opposite sides, so where their nets differ
-# the PMOS net's track lies higher. q and qb lie three tracks apart, as do d
-# and db, because each pair swings in opposite directions and their coupling
-# counts twice. q sits at the top and qb low, so that the PMOS columns of q
-# and the NMOS columns of qb stay short beside their complements.
-set latch_tracks  {q resetb d dn qb setb db en}
+# the PMOS net's track lies higher. q and qb have three tracks between them,
+# d and db two, because each pair swings in opposite directions and their
+# coupling counts twice. q sits at the top and qb low, so that the PMOS
+# columns of q and the NMOS columns of qb stay short beside their
+# complements. en lies beside setb rather than db, which moves while en
+# falls.
+set latch_tracks  {q resetb d dn qb db setb en}
 set buffer_tracks {outn outp inp inn}
 set enable_tracks {in mid out}
 

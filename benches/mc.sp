@@ -63,6 +63,12 @@ xs vin clk f0 ca1 ca2 ca3 ca4 cb1 cb2 cb3 cb4 vdd 0 mc_cut
 * is 1 where the trigger is the opposite crossing half a period earlier,
 * 2 where it is the same kind a period earlier.
 .param pass=1 half=1 gap=2n tap=150p
+
+* planned centre of the instants against their crossing
+* The phase-0 amplifier flips about 60 ps ahead of the crossing at the slow
+* corners, where the counter rows are held; a faster corner moves it (--at).
+.param flip=-70p
+.csparam centre={flip}
 .param d1=0.5n d2=0.5n d3=0.5n d4=0.5n d5=0.5n d6=0.5n d7=0.5n d8=0.5n
 .param d9=0.5n d10=0.5n d11=0.5n d12=0.5n d13=0.5n d14=0.5n d15=0.5n d16=0.5n
 
@@ -220,9 +226,10 @@ aclockor [dbase q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 fl1 fl2 f
 
 * phases 1 to 7, sampled ideally
 * Their amplifiers stay as input stages in the bank, so their decisions are
-* taken by ideal latches 58 ps after the pin instant, where the phase-0
-* amplifier flips at the slow corners. A latch off by that much moves the fine
-* code by one step at most, which the score allows.
+* taken by ideal latches as long after the pin instant as the planned
+* centre lies before the crossing, near where the phase-0 amplifier flips.
+* A latch off by some picoseconds moves the fine code by one step at most,
+* which the score allows.
 bphase1 phase1 0 v=v(xs.p1)-v(xs.n1)
 bphase2 phase2 0 v=v(xs.p2)-v(xs.n2)
 bphase3 phase3 0 v=v(xs.p3)-v(xs.n3)
@@ -306,7 +313,7 @@ echo "clock_lag_ps = $&lag_ps"
 
 * trigger a half period ahead where the delay that remains is long enough
 let halves = 1
-if shorter - 108.5p - lag lt 50p
+if shorter + centre - 38.5p - lag lt 50p
   let halves = 2
 end
 echo "trigger_half_periods = $&halves"
@@ -314,17 +321,16 @@ echo "trigger_half_periods = $&halves"
 * pass 2 instants
 * The first eight instants belong to rising phase-0 crossings and the last
 * eight to falling ones, which keeps them closer than alternate kinds. The
-* eight of a kind are planned 11 ps apart from 108 to 31 ps before their
-* crossings. They land some 12 ps later, because a trigger crossing is seen
-* at the first time point past it, so they straddle the point 50 to 65 ps
-* before the crossing where the phase-0 amplifier flips at the slow
-* corners.
+* eight of a kind are planned 11 ps apart within 38.5 ps of the centre.
+* They land up to some 20 ps later, because a trigger crossing is seen at
+* the first time point past it, so at the slow corners (centre 70 ps before
+* the crossing) they straddle the flip 45 to 80 ps before it.
 let shortest = 1
 let longest = 0
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let rank = $k - 1 - 8*floor(($k - 1)/8)
   let pair = floor(rank/2)
-  let offset = -70p + (2*(rank - 2*pair) - 1)*(5.5p + 11p*pair)
+  let offset = centre + (2*(rank - 2*pair) - 1)*(5.5p + 11p*pair)
   let lead = period
   if halves eq 1
     let lead = high
@@ -349,7 +355,7 @@ let spacing = 2.05n - shortest
 if spacing lt 1.5n
   let spacing = 1.5n
 end
-let aperture = lag + 58p
+let aperture = lag - centre
 alterparam half = $&halves
 alterparam gap = $&spacing
 alterparam tap = $&aperture

@@ -224,11 +224,44 @@ otherwise.
 The first drawn core settled bit 1 in 0.50 T at slow_hot, extracted,
 because the latch outputs ran long parallel tracks. After the latch ports
 moved to metal 3 between the metal-1 tracks it gave 0.383 and 0.397 T at
-slow_hot and slow_cold. The resized core of failure 16, drawn again, gives
-0.394 and 0.380 T (settle bench, extracted, signoff sim of 2026-12-22)
-against 0.248 and 0.239 T on its schematic, 0.15 T more than the 0.07 T
-that the plan allows for extraction. Each latch's q and qb run side by side
-and couple by 3.0 to 3.3 fF, which counts double because they swing
-opposite. The same coupling unbalances the power-up state, so the counter
-needs 5.4 and 9.5 periods to count in step at slow_hot and slow_cold
+slow_hot and slow_cold. The resized core of failure 16, drawn again, gave
+0.394 and 0.380 T (settle bench, extracted) against 0.248 and 0.239 T on
+its schematic, 0.15 T more than the 0.07 T that the plan allows for
+extraction. Each latch's q and qb ran side by side and coupled by 3.0 to
+3.3 fF, which counts double because they swing opposite. The same wiring
+cut the latches' power-up imbalance to a few millivolts, so the counter
+needed 5.4 and 9.5 periods to count in step at slow_hot and slow_cold,
 against 0.02 and 0.10 on the schematic.
+
+Copies of the extracted netlist with parts of the wiring removed showed
+where the time went at slow_hot: without the enable wiring the fraction was
+0.289, without the wiring of the sixteen outputs 0.277, and without any
+wiring 0.180. Fix: the latch's tracks were reordered (q and qb three tracks
+apart, the enable beside setb), the column pitch went from 0.55 to 0.65 um,
+the q holding PMOS went to 0.6 um, and the buffer's PMOS to 1.3 um. The
+core grew from 50.0 x 52.4 um to 56.4 x 52.8 um. The settle bench then gives
+0.363 and 0.347 T, extracted, and 0.02 and 2.57 periods to count in step.
+The attempts on the holding devices are listed below (settle bench at
+slow_hot unless marked, on hand-edited copies of the first extraction).
+
+========================================  ===========  ========  ============
+Change                                    Corner       Fraction  Lock
+========================================  ===========  ========  ============
+none                                      slow_hot     0.394     5.43 periods
+none                                      slow_cold    0.380     9.48 periods
+qb holder 0.6 um long                     slow_hot     0.393     9.40 periods
+qb holder 0.6 um long                     slow_cold    0.379     5.29 periods
+buffer PMOS 1.3 um                        slow_hot     0.385     2.51 periods
+q holder 0.3 um                           slow_cold    0.378     5.29 periods
+q holder 0.45 um, buffer PMOS 1.3 um      slow_cold    0.365     3.85 periods
+q holder 0.6 um, buffer PMOS 1.3 um       slow_cold    0.369     1.61 periods
+q holder 0.9 um, after the track change   slow_cold    0.367     2.08 periods
+adopted, drawn                            slow_cold    0.347     2.57 periods
+========================================  ===========  ========  ============
+
+The counter still takes 2.57 periods at slow_cold against the 2-period
+row. Every latch now comes up with q high; what remains is the ring's first
+weak phase-0 swings after power-up, during which A1 resolves
+late and B1 moves one interval early. The row stands open in
+signoff/pending. Closing the rest of the settle gap to the plan's 0.32 T
+would need a latch drawn in a shorter row than its present 28 columns.

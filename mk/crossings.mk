@@ -9,6 +9,10 @@ CROSSINGS_OUT     := build/crossings
 CROSSINGS_SAMPLES ?= 3
 CROSSINGS_SKIP    ?=
 
+# The phase-0 amplifier flips some 15 ps before the crossing at fast_cold,
+# against 60 ps at the slow corners, so the mc instants are centred there.
+CROSSINGS_MC_FLIP ?= -15e-12
+
 # Runs are named BENCH.CORNER; a third word .negative sets the input to -0.1 V.
 CROSSINGS_RUNS := \
     settle.sf_cold settle.sf_hot settle.fs_cold settle.fs_hot \
@@ -39,7 +43,7 @@ $(CROSSINGS_OUT)/%.log: crossings-force cosim layout
 	@set -- $(subst ., ,$*); \
 	options="-j 1"; \
 	if [ "$$3" = negative ]; then options="$$options -D source=negative"; fi; \
-	if [ "$$1" = mc ]; then options="$$options --samples $(CROSSINGS_SAMPLES)"; fi; \
+	if [ "$$1" = mc ]; then options="$$options --samples $(CROSSINGS_SAMPLES) --at flip=$(CROSSINGS_MC_FLIP)"; fi; \
 	command="$(SIGNOFF) sim $$options $(CROSSINGS_CONFIG) $$1 --corner $$2 --out $(CROSSINGS_OUT)/$*"; \
 	echo "== $* started"; \
 	{ echo "command: $$command"; echo "date: $$(date -u '+%Y-%m-%d %H:%M UTC')"; } > $@; \

@@ -7,7 +7,7 @@
 *
 * Each output also has a pull-down stack on en and the data, which starts the
 * falling output one gate after en instead of three. The holding PMOS of the
-* output gates is kept small so that these stacks win at once.
+* output gates stay well under these stacks, so that the stacks win at once.
 *
 * The holding PMOS of q is about twelve times as strong as that of qb on
 * purpose. Every NAND output rises with the supply at power-up, and a

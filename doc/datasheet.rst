@@ -1,26 +1,27 @@
 phedgecount: coarse-fine VCO-ADC slice, IHP SG13G2
 ==================================================
 
-Datasheet draft. Every figure names the bench and corner that made it, on
-the schematic with estimated wire loads. The frequency plan of section 3
-comes from the runs of 2026-12-21, and sections 5 and 6 from those of
-2026-12-22, after the integration settings of section 6 were changed. No
-block is drawn yet.
+Datasheet draft. Every figure names the bench, corner and run that made it.
+The counter core is drawn and every bench that contains it simulates its
+extracted netlist; every other block is simulated on its schematic with
+estimated wire loads.
 
 1 Design
 --------
 
 The input, through its 500 ohm source, sets the bottom rail (vtune) of an
 eight-stage feed-forward ring through a two-resistor network. A higher input
-raises vtune, lowers the voltage across the ring and slows it. Sixteen
-StrongARM sense amplifiers, clocked at 125 MHz, sample the eight
+raises vtune, lowers the voltage across the ring and slows it. A start-up
+aid on phase 3 detects a stopped ring and pulls one of its nodes low.
+Sixteen StrongARM sense amplifiers, clocked at 125 MHz, sample the eight
 differential phases and the eight outputs of a double connected 4-bit
-counter. Counter A toggles on the rising edge of buffered phase 0 and counter
-B copies it on the falling edge; the sampled phase 0 selects bit 1 from A or
-B, and each selected bit selects the next (Design of power-efficient
-VCO-ADCs using coarse-fine readout structures, sections 2.4 and 3.3). The
-readout forms s = 16C + F and outputs d(k) = s(k) - s(k-1) modulo 256, which
-is 16 f_VCO / f_s.
+counter. A buffer on phase 7, one stage ahead of phase 0, clocks the
+counter. Counter A toggles on the rising edge of the buffered phase and
+counter B copies it on the falling edge; the sampled phase 0 selects bit 1
+from A or B, and each selected bit selects the next (Design of
+power-efficient VCO-ADCs using coarse-fine readout structures, sections 2.4
+and 3.3). The readout forms s = 16C + F and outputs d(k) = s(k) - s(k-1)
+modulo 256, which is 16 f_VCO / f_s.
 
 The slice's pins are listed in the table below.
 
@@ -40,7 +41,8 @@ vss     supply     ground and substrate
 ------------
 
 The corners below are those of the sign-off. Resistor, capacitor and
-bipolar corners move with the MOS corner.
+bipolar corners move with the MOS corner. The crossing corners, which split
+them, are described in doc/crossings.rst.
 
 =========  =======  ======  ===========  ===========
 Corner     Process  Supply  Temperature  res, cap
@@ -51,61 +53,60 @@ slow_cold  ss       1.08 V  -40 C        wcs
 fast_cold  ff       1.32 V  -40 C        bcs
 =========  =======  ======  ===========  ===========
 
-3 Frequency plan
-----------------
+3 Frequency plan and tuning range
+---------------------------------
 
-The ring's current against a forced bottom rail was simulated at each corner
-with its real loads (ringchar bench), and the network's load lines were laid
-across it by hand with the locked resistor corners and the fixed 500 ohm
-source (doc/figures/loadline.png, made by doc/figures/loadline.tcl). The
-ring's NMOS bulk sits on the substrate, so the curves include the body
-effect.
-
-.. image:: figures/loadline.png
-
-The chosen values are listed below.
+The ring's devices are 0.15 um long, and the network divides the input by
+Rgnd / (Rconn + Rgnd) = 0.41, with Rconn 300 ohm drawn plus the 500 ohm
+source and Rgnd 560 ohm, both of rppd. The values are listed below.
 
 =================  ========================================================
 Item               Value
 =================  ========================================================
 Rconn              300 ohm of rppd (2 x 2.04 um) plus the 500 ohm source
-Rgnd               400 ohm of rppd (2 x 2.82 um)
-ring main pair     NMOS 0.6 / 0.18 um, PMOS 1.2 / 0.18 um
-ring feed-forward  NMOS 0.3 / 0.18 um, PMOS 0.6 / 0.18 um
-ring latch pair    NMOS 0.15 / 0.18 um, PMOS 0.3 / 0.18 um
+Rgnd               560 ohm of rppd (2 x 4.07 um)
+ring main pair     NMOS 0.6 / 0.15 um, PMOS 1.2 / 0.15 um
+ring feed-forward  NMOS 0.3 / 0.15 um, PMOS 0.6 / 0.15 um
+ring latch pair    NMOS 0.15 / 0.15 um, PMOS 0.3 / 0.15 um
+start-up aid       detector stack 0.3 / 0.13 um on p3 and n3, returned to
+                   vtune; kicker NMOS 0.3 / 0.13 um on p3
 =================  ========================================================
 
-The load lines predict the operating points below, and the tune bench, with
-the whole slice as load and the clock running, measured the last two
-columns (doc/figures/tuning.png, made by doc/figures/tuning.tcl from the
-tune bench's figures).
+The tune bench simulates the ring, its network and the next stage's input
+devices (the sense amplifiers' input pairs on every phase and the counter
+buffer's gate on phase 7) at seven DC inputs. Its curves are plotted in
+doc/figures/tuning.png, made by doc/figures/tuning.tcl from the tune
+runs of section 5.
 
 .. image:: figures/tuning.png
 
-=========  =================  =================  =========  =========
-Corner     f(0 V), lines      f(0.8 V), lines    f(0 V)     f(0.8 V)
-=========  =================  =================  =========  =========
-slow_hot   0.708 GHz          0.334 GHz          0.716 GHz  0.339 GHz
-slow_cold  0.760 GHz          0.280 GHz          0.768 GHz  0.281 GHz
-fast_cold  1.514 GHz          1.019 GHz          1.535 GHz  1.029 GHz
-tt         -                  -                  1.074 GHz  0.619 GHz
-=========  =================  =================  =========  =========
+The tuning range was reached in the second of the attempts listed below,
+each with its figures at the corners that bound it.
 
-The tune bench agrees with the lines within 1.4%. The lines' curves were
-taken with stand-ins for the amplifiers' input devices and the counter
-buffer, and without the kickback of clocked amplifiers.
+=========  =================================  ==========  ==============  =================
+Attempt    Change                             Range,      fmax / fneg,    start / f(0.8 V),
+                                                          slow_hot        fast_cold       slow_cold
+=========  =================================  ==========  ==============  =================
+1          first cut: L 0.18 um, gain 0.35    377.5 MHz   1.534 /         26.6 ns /
+           (start-up from noise bounds the                1.594 GHz       0.281 GHz
+           gain)
+2          start-up aid; L 0.15 um,           522.2 MHz   1.628 /         7.18 ns /
+           gain 0.41                                      1.711 GHz       0.160 GHz
+=========  =================================  ==========  ==============  =================
 
-The network was first sized for the tuning range (Rconn 1.6 kohm with the
-source, Rgnd 1.0 kohm, 0.13 um ring devices), which gave 560 MHz at
-slow_hot and 1.62 GHz at fast_cold. That ring did not start at slow_cold
-with a 0.8 V input (doc/failures.rst, failure 1): a stopped ring sits at
-its symmetric DC point, which there lies below threshold for every device,
-and noise cannot start it within microseconds. A stopped ring at slow_cold
-must keep its rail near 0.28 V or below, which bounds the network gain at
-0.35. With that bound the tuning range at slow_hot is 378 MHz, short of the
-500 MHz row; the row stands open with this analysis (design review finding
-11). The plan's budget of 200 MHz at 0.8 V is kept at every corner (281 MHz
-at slow_cold), and V_ring at 0.8 V stays at 0.78 V or more.
+Attempt 1's figures are the first cut's `signoff sim` runs of 2026-12-22;
+attempt 2's are those of the sign-off run of section 5. Without the aid, a stopped ring at
+slow_cold with 0.8 V input sits at its symmetric DC point below threshold
+for every device, and noise alone cannot start it within 100 ns once the
+gain exceeds about 0.35 (doc/failures.rst, failure 1). With the aid the
+gain is set by the frequency limits at fast_cold instead. The plan's budget
+of 200 MHz at 0.8 V input is not kept at slow_cold (0.160 GHz); no row
+depends on it, since ramp_slips counts codes down to 13 (100 MHz).
+
+The load lines of doc/figures/loadline.png were drawn for the first cut's
+ring (0.18 um) and network and were not redrawn for attempt 2.
+
+.. image:: figures/loadline.png
 
 4 Blocks
 --------
@@ -117,126 +118,224 @@ beside each device in spice/.
 Block          Content                                           Budget
 =============  ================================================  ==========
 tune_net       Rconn and Rgnd, rppd                              -
-delay_cell     main, feed-forward and latch pairs, L 0.18 um     -
+delay_cell     main, feed-forward and latch pairs, L 0.15 um     -
+start_aid      stopped-ring detector and kicker on phase 3       -
 ring8          eight cells crossed at the loop end, dummy loads  0.50 mW
-cc_buffer      NMOS inputs, cross-coupled PMOS load              0.25 mW
-gated_latch    gated NAND latch                                  (with
-counter4       double connected counter of eight latches         buffer)
+counter_core   buffer and double counter, drawn (section 6)      0.25 mW
+cc_buffer      NMOS inputs, cross-coupled PMOS load              (in core)
+gated_latch    gated NAND latch with pull-down stacks            (in core)
+counter4       double connected counter of eight latches         (in core)
+bank_route     route from the counter to channels 8 to 15        -
 sense_amp      StrongARM with NAND SR latch                      0.30 mW
 clock_driver   two inverters for sixteen clock pins              (bank)
 =============  ================================================  ==========
 
+The route from the counter outputs to the bank is outside the drawn core
+and is estimated at 0.2 fF/um with the bank's 4 um pitch. The bank reads
+the counter from bit 1 outwards (channel 8 qb1, channel 9 qa1, and so on),
+so bit 1's route is the shortest.
+
 5 Results
 ---------
 
-The figures below come from `signoff sim signoff/phedgecount.toml BENCH
---corner ...` runs of 2026-12-22, one for each bench at each corner that
-its rows name (mc with --samples 20), on the schematic. CI's `signoff run`
-repeats them.
+The figures below come from the `signoff run` of both configurations that
+`make test` made in a clean clone of commit d33eb9d on 2026-12-22 (.ci/run,
+section 7), with the counter core extracted. Each bench ran at each corner
+that its rows name, mc with 20 mismatch samples a corner. signoff/phedgecount
+ended SIGNOFF OPEN, with only the rows of signoff/pending failing, and
+signoff/counter_core ended SIGNOFF PASS.
 
 The first table gives the whole-slice and ring figures by corner.
 
-======================  =======  ========  =========  =========  ==========
-Figure                  tt       slow_hot  slow_cold  fast_cold  Bench
-======================  =======  ========  =========  =========  ==========
-slips over the ramp     0        0         0          0          ramp
-first, last code        137, 80  91, 44    98, 37     194, 132   ramp
-f at -0.1 V (GHz)       1.129    0.762     0.830      1.594      tune
-f at 0 V (GHz)          1.074    0.716     0.768      1.534      tune
-f at 0.8 V (GHz)        0.619    0.339     0.281      1.029      tune
-tuning range (MHz)      455.0    377.5     486.7      505.6      tune
-ring voltage, 0.8 V in  0.892 V  0.782 V   0.788 V    0.990 V    tune
-start-up (ns)           1.92     4.13      26.6       0.88       startup
-restart (ns)            1.41     2.72      3.13       0.83       startup
-cycles out of order     0        0         0          0          startup
-======================  =======  ========  =========  =========  ==========
+=========================  =======  ========  =========  =========  =======
+Figure                     tt       slow_hot  slow_cold  fast_cold  Bench
+=========================  =======  ========  =========  =========  =======
+slips over the ramp        0        0         0          0          ramp
+first, last code           145, 66  98, 33    98, 20     206, 119   ramp
+f at -0.1 V (GHz)          1.2254   0.8396    0.8622     1.7114     tune
+f at 0 V (GHz)             1.1490   0.7729    0.7781     1.6280     tune
+f at 0.8 V (GHz)           0.5159   0.2507    0.1601     0.9236     tune
+tuning range (MHz)         633.09   522.20    618.05     704.44     tune
+ring voltage, 0.8 V in     0.832 V  0.720 V   0.730 V    0.928 V    tune
+start-up (ns)              1.937    5.891     7.183      0.785      startup
+cycles out of order        0        0         0          0          startup
+f at vdd input (GHz)       0.230    0.109     see below  0.469      startup
+=========================  =======  ========  =========  =========  =======
 
-At tt with 0.4 V input the ring runs at 0.849 GHz; the mean of sixteen codes
-is 108.69 against 108.65 expected (code error 0.035), and the slice draws
-0.488 mW from vdd (dc bench). The startup bench's noise currents, sized from
-.noise at the symmetric operating point, have a standard deviation of 0.43,
-0.17, 0.022 and 1.04 uA at tt, slow_hot, slow_cold and fast_cold over a
-20 ps update; this is an estimate, since devices are silent in transient.
+At tt with 0.4 V input the ring runs at 0.830 GHz; the mean of sixteen codes
+is 106.1875 against 106.1853 expected (code error 0.0022), no sample is
+more than one code off the ring's own phase advance (sample errors 0), and
+the slice draws 0.617 mW from vdd (dc bench). On the schematic core the
+same bench gave 0.513 mW; the extracted wiring of the counter accounts for
+the difference.
+
+The startup bench holds its input at vdd for 130 ns, 20.8 to 119 periods of
+the ring there. The ring does not stop at vdd at tt, slow_hot or fast_cold,
+so no restart figure is given. At slow_cold it neither stops nor runs: phase
+0 crosses twice with 0.63 V of swing in the last 20 ns of the hold, so
+neither a stop nor a frequency is printed. After the input returns to 0.8 V
+the ring is back in order within 6.04 ns at slow_cold. The noise sources
+are sized so that the sixteen together carry the noise of the whole ring
+from .noise at its symmetric point, each with the whole ring's current
+divided by the square root of sixteen; this is an estimate, since devices
+are silent in transient.
 
 The counter figures at the slow corners, with a 0 V input, are listed below.
 The mc figures are the spread over 20 mismatch samples. In each sample
-sixteen instants fall on alternate rising and falling phase-0 crossings:
-four on each kind sweep the amplifier's clock pin from 0.175 T before the
-crossing to 0.125 T after it, and four more split the step in which the
-phase-0 amplifier's reading changed, as found by an earlier pass of the same
-sample.
+eight instants fall on rising and eight on falling phase-0 crossings, 11 ps
+apart around a centre 70 ps before the crossing, each fired by the ring's
+own crossing half a period ahead.
 
 ================================  ==================  ==================  =======
 Figure                            slow_hot            slow_cold           Bench
 ================================  ==================  ==================  =======
-ring frequency                    0.717 GHz           0.769 GHz           settle
-bit-1 settling, A1 / B1 (T)       0.260 / 0.286       0.272 / 0.296       settle
+ring frequency                    0.766 GHz           0.771 GHz           settle
+bit-1 settling, A1 / B1 (T)       0.3629 / 0.3608     0.3462 / 0.3467     settle
+same, schematic core (T)          0.2398 / 0.2421     0.2284 / 0.2307     settle
+periods to count in step          0.02                2.57                settle
 decision errors, 20 x 16          0                   0                   mc
-fewest readings of one kind       4                   3                   mc
-amplifier flip, rising (ps)       -56.6 to -50.9      -53.6 to -50.7      mc
-amplifier flip, falling (ps)      -64.9 to -58.9      -58.6 to -55.3      mc
-least hold after an old reading   281.7 ps            289.1 ps            mc
+fewest readings of one kind       3                   2                   mc
+amplifier flip, rising (ps)       -66.2 to -43.8      -74.1 to -52.7      mc
+amplifier flip, falling (ps)      -62.5 to -45.2      -70.3 to -52.2      mc
+least hold after an old reading   232.4 ps            249.7 ps            mc
 ================================  ==================  ==================  =======
 
-The flip is the offset of the phase-0 amplifier's clock pin from the phase-0
-crossing at which its reading changes from the old level to the new, negative
-when the pin leads. The hold is the time from an instant that read the old
-phase 0 until the counter that its crossing toggles leaves 90% of its old
-level; such a sample selects that counter.
+The schematic-core line comes from `signoff sim ... settle --schematic` runs
+of 2026-12-22 on the same circuit. Extraction adds about 0.12 T, against the
+0.07 T that the plan allows, and the crossing at ss with bcs passives,
+-40 C and -0.1 V input reaches 0.4043 T (section 9). The counter takes 2.57
+periods to count in step at slow_cold against the 2 of row counter_powerup
+(doc/failures.rst, failure 20). The flip is the offset of the phase-0
+amplifier's clock pin from the phase-0 crossing at which its reading
+changes from the old level to the new, negative when the pin leads. The
+hold is the time from an instant that read the old phase 0 until the
+counter that its crossing toggles leaves 90% of its old level; such a
+sample selects that counter.
 
-6 Simulation settings and CPU time
-----------------------------------
+6 Counter core layout
+---------------------
+
+The counter core (buffer and double counter) is drawn by
+layout/counter_core.tcl, a Magic script that places the kit's device
+generators, and make layout writes build/layout/counter_core.gds. The cell
+is 56.40 x 52.77 um, which signoff reports as 2993 um2. The gated latch is
+drawn once, as a single row of 28 device columns, and placed eight times in
+four rows, bit 1 at the bottom next to the buffer and bit 4 at the top. In
+each row the A latch sits on the left and the B latch, mirrored, on the
+right, about the vertical axis through the buffer, so that both enables see
+the same wire. Bit 2's row also holds the skewed enable buffers of that
+bit. Within the latch, q and qb run three tracks apart, and the enable runs
+beside setb rather than db, which moves while the enable falls. The cross
+connections of the double counter run on short metal-2 tracks, and every
+port is labelled on metal in the top cell.
+
+.. image:: figures/layout.png
+
+The figure is made by doc/figures/layout.py (make layout-figure). The
+sign-off of the core alone (signoff/counter_core.toml, SIGNOFF PASS in the
+run of section 5) passes the kit's KLayout DRC deck with no error, matches
+the schematic in LVS, and extracts capacitance only. Its one row, the count
+bench, drives the core from power-up at the ring's highest frequency at each
+corner through two inverters sized like a ring stage and finds no reading
+off the count over 32 periods. Its planted fault leaves out the via of one
+bit-1 enable, which LVS catches.
+
+The wiring capacitance of the extraction (`signoff extract
+signoff/counter_core.toml counter_core`, 2026-12-22), each net's total to
+every other net and the rails, is listed below.
+
+====================================  ===============
+Net                                   Wiring
+====================================  ===============
+php, phn (enables of bit 1)           7.4, 7.2 fF
+ena2, enb2 (skewed enables of bit 2)  5.6, 5.6 fF
+qa1, qab1, qb1, qbb1                  9.3, 9.4, 10.0, 12.7 fF
+qa2, qab2, qb2, qbb2                  10.2, 10.9, 14.6, 17.4 fF
+qa3, qab3, qb3, qbb3                  9.3, 9.4, 13.6, 16.2 fF
+qa4, qab4, qb4, qbb4                  9.5, 9.1, 8.1, 10.6 fF
+phip, phin (from phase 7)             2.1, 1.7 fF
+all wiring (37.7 fF of it vdd-vss)    241.9 fF
+====================================  ===============
+
+7 Benches, settings and CPU time
+--------------------------------
+
+Each bench simulates the smallest circuit that gives its figures. The
+circuits are listed below.
+
+=======  ================================================================
+Bench    Circuit
+=======  ================================================================
+ramp     whole slice with the co-simulated readout, 0 to 0.8 V over 64
+         clocks
+dc       whole slice with the readout, 0.4 V, 16 samples
+tune     ring, network and the next stage's input devices, seven DC
+         inputs, no clock
+startup  three copies of ring, network and loads with seeded noise, supply
+         ramped from 0, 0.8 V input, 130 ns held at vdd
+settle   ring, network, counter core, route and the nine amplifiers that
+         read phase 0 and the counter, supply ramped from 0 in 1 ns
+mc       as settle with the readout at full supply from a consistent
+         initial state, ideal latches on phases 1 to 7, two passes of each
+         mismatch sample
+count    counter core alone with its route, driven from power-up by two
+         inverters sized like a ring stage, at the ring's frequency at
+         -0.1 V (signoff/counter_core.toml)
+=======  ================================================================
+
+In the settle and mc benches the other seven phases keep the input stages
+of their amplifiers (tail, input pair and precharge), so the ring and the
+clock see the whole bank. Each smaller bench was compared once with the
+whole slice at slow_hot, on runs of 2026-12-22, as listed below.
+
+================================  ===================  ===================
+Figure at slow_hot                Whole slice          Smaller bench
+================================  ===================  ===================
+settle, A1 / B1 (T), first core   0.3000 / 0.3478      0.3001 / 0.3478
+tuning range (MHz), first ring    377.5                372.4
+f at 0 V, fast_cold (GHz)         1.534                1.5105
+mc, three samples: f (GHz)        0.7636, 0.7723,      0.7634, 0.7720,
+                                  0.7597               0.7594
+mc, three samples: least hold     235.3, 252.4,        247.4, 252.9,
+(ps)                              247.4                259.9
+mc, three samples: errors,        0, 0, 0 / 3, 4, 3    0, 0, 0 / 4, 3, 3
+fewest readings
+================================  ===================  ===================
+
+The tune bench without the clocked amplifiers gives a 1.4% smaller range at
+slow_hot and a 1.5% lower frequency at fast_cold than the whole slice, so
+the tuning-range row is judged on the more cautious figure and the
+frequency rows on the less cautious one by that much; with 1.5% added,
+fmax and fneg at fast_cold are 1.652 and 1.737 GHz, inside their limits of
+1.8 and 1.85 GHz. The first two lines
+were taken on the first cut's ring and counter. In the mc comparison the
+whole slice replaced the nine-amplifier cut in a copy of benches/mc.sp,
+with the same seeds. The ring frequency agrees within 0.05%, and the hold
+differs by up to 12 ps, which was not traced further; neither scores an
+error.
 
 Every transient uses trapezoidal integration. The tune, startup and settle
 benches, whose figures are frequencies and times, keep reltol 1e-4 with a
 step of 10 ps or less. The ramp, dc and mc benches, whose figures are counts
-and codes against the same run's waveform, run at ngspice's default reltol of
-1e-3 with a 20 ps step, and keep the truncation tolerance at 7, which ngspice
-otherwise lowers to 1 when co-simulation bridges are present. The settings
-were chosen by running ngspice directly on copies of the ramp deck that
-`signoff sim` wrote at tt, cut to 40 ns and run once with each setting on
-2026-12-22; the table gives the CPU time and how late the 60th phase-0
-crossing came against a run with gear integration and a 2 ps step.
+and codes against the same run's waveform, run at ngspice's default reltol
+of 1e-3 with a 20 ps step, and keep the truncation tolerance at 7, which
+ngspice otherwise lowers to 1 when co-simulation bridges are present
+(doc/failures.rst, failure 14).
 
-==============================================  ========  =============
-Setting                                         CPU       crossing late
-==============================================  ========  =============
-gear, 5 ps, reltol 1e-4, trtol 1 (first cut)    212 s     22 ps
-gear, 10 ps, reltol 1e-4                        109 s     97 ps
-trapezoidal, 10 ps, reltol 1e-4                 98 s      27 ps
-trapezoidal, 20 ps, reltol 1e-3                 62 s      124 ps
-==============================================  ========  =============
+The CPU time of each bench at each corner is listed below, measured with
+/usr/bin/time around one `signoff sim -j 1` run each on 2026-12-22, with
+eight runs sharing the 8-core machine. It includes signoff's own extraction
+and set-up, about 2 s a run.
 
-The last setting runs the ring 0.45% slow, which moves no count. The
-tuning curve at every corner matches the first cut's gear runs to within
-0.1%.
+@CPUTABLE@
 
-The CPU time of each bench, measured with /usr/bin/time around the `signoff
-sim` runs of section 5 while six to nine runs shared the 8-core machine, is
-listed below.
+The whole `make test` in a clean clone (.ci/run, commit d33eb9d, empty
+HOME, 2026-12-22) took 752 s of wall time and 82 CPU-minutes (user
+plus system) on this 8-core machine with nothing else running, against
+budgets of 30 minutes and 150 CPU-minutes. The first cut's sign-off had
+needed about 310 CPU-minutes.
 
-=======  ==============================================  =====================================
-Bench    CPU                                             Runs in one sign-off
-=======  ==============================================  =====================================
-ramp     915 s at fast_cold, 2589 s for the other three  4 corners
-dc       273 s at tt                                     tt
-startup  331 s at slow_cold, 1482 s for the other three  4 corners, and 4 for the planted fault
-tune     370 s at fast_cold, 2148 s for the other three  4 corners
-settle   398 s at slow_cold, 552 s at slow_hot           2 corners
-mc       7916 s for 40 samples, 198 s a sample           2 corners x 20 samples
-=======  ==============================================  =====================================
-
-The first cut's whole `signoff run` took 72 minutes in CI, where its ramp
-runs reached signoff's 30 minute limit (doc/failures.rst, failure 14). With
-these settings the ramp bench runs in about 15 minutes, and its limit is set
-to 45 minutes. The benches above add up to about 310 CPU minutes. .ci/run
-on clean clones took 47.7 minutes (commit a3b9260; spec check 2530 s,
-planted fault 324 s) and 53.1 minutes (commit b897aaa; make test 3185 s,
-spec check 2866 s, planted fault 317 s) on the same 8-core machine, both
-with figures equal to those of section 5. That is over the 30 minute aim; the mc bench's three
-passes are the largest share.
-
-7 Porting notes
+8 Porting notes
 ---------------
 
 The reference design is a 28 nm, 0.9 V coarse-fine converter (Design of
@@ -260,16 +359,35 @@ latch sizing       minimum (100/30 nm)     widths of 0.15 to 2.4 um: at ss, 1.08
                                            FO4 delay is near 100 ps, so the output
                                            gates are sized against their load to meet
                                            the bit-1 settling budget
-ring devices       L 30 nm                 L 0.18 um: twice the current at the stopped
-                                           ring's DC point, for start-up at slow_cold
+ring devices       L 30 nm                 L 0.15 um: slightly longer than minimum,
+                                           which keeps the ring under the counter's
+                                           wrap at fast_cold
+start-up           none                    a start-up aid, because a stopped ring at
+                                           ss, -40 C sits below threshold and noise
+                                           alone starts it too slowly
 =================  ======================  ==============================================
 
-8 Open items
-------------
+9 Crossing corners
+------------------
+
+make crossings runs the settle, startup, tune, count and mc benches at
+corners that split the locked ones (sf and fs at 1.08 V and both
+temperature ends, ss with bcs passives, ff with wcs passives, and mc at
+fast_cold), outside CI. Its runs of 2026-12-22 and their figures are in
+doc/crossings.rst. Every crossing meets its row but one: at ss with bcs
+passives, -40 C and -0.1 V input, bit 1 settles in 0.4043 T against 0.40
+(design review finding 5), which stands in signoff/pending. At fast_cold the
+counter holds 92 ps or more after an instant that read the old phase 0, with
+no decision error in three mismatch samples.
+
+10 Open items
+-------------
 
 Every row not met, and every part not built, stands in signoff/pending with
-its reason: the model, the readout's flow, the counter layout and three of
-the four planted faults are later work.
+its reason. The model, the readout's flow, the logic bench and the two
+planted faults that need them (Rconn at a third, the mux select) are later
+work. Of the built rows, counter_powerup misses at slow_cold (2.57 periods
+against 2), and the crossing above misses counter_settle.
 
 The model's SNDR bench is to take a coherent tone in bin 31 of the 2^14
 sample record (236.5 kHz at 125 MS/s), at every corner. Its harmonics up to

@@ -59,15 +59,16 @@ model and is taken up with it.
      - blocks tuning_range
      - Ring near 0.3 mW, hand load line at three corners before sizing.
      - tune bench at every corner; datasheet section 3
-     - covered, row missed (section 3 of the datasheet)
+     - covered; row met with the start-up aid (finding 21)
    * - 5
      - At ss with res bcs the ring runs up to 22% faster while the latches
        stay slow, so a 0.40 T budget is passed.
      - misses counter_settle at a crossing
      - Schematic budget 0.25 T, 0.07 T for extraction, 0.08 T for the
        crossing.
-     - settle bench at ss with res bcs and -0.1 V, outside CI
-     - not yet covered
+     - make crossings: settle at ss with bcs passives, -40 C and -0.1 V
+     - covered; 0.4043 T there, over the 0.40 row (signoff/pending,
+       crossings)
    * - 6
      - At 1.8 GHz with 1.9 GHz/V, f(-0.1 V) reaches 2.0 GHz and a code wraps.
      - risk
@@ -89,11 +90,9 @@ model and is taken up with it.
      - misses the CI aim
      - mc with two short passes and a .ic start, instants 2 ns apart, tune
        with seven short points.
-     - CPU time of each bench and of .ci/run, datasheet section 6
-     - covered; the first cut still needed 72 minutes in CI and its ramp
-       runs hit the 30 minute limit (failure 14), so the integration
-       settings were changed; .ci/run now takes 48 to 53 minutes, over the aim
-       (open item ci_time)
+     - CPU time of each bench and of .ci/run, datasheet section 7
+     - covered; make test now takes about 82 CPU-minutes and 12.5
+       minutes on this 8-core machine (datasheet section 7)
    * - 9
      - The model bench repeats the tune sweep and three slice runs at every
        corner, near signoff's time limit.

@@ -1,5 +1,5 @@
 # =============================================================================
-# tuning.tcl   Tuning curves of the slice from the tune bench
+# tuning.tcl   Tuning curves of the ring from the tune bench
 # =============================================================================
 # Usage: tclsh tuning.tcl TUNE_FOLDER OUTPUT.png
 # TUNE_FOLDER holds one folder a corner with the tune bench's post.log.
@@ -43,7 +43,7 @@ puts $channel "set ylabel 'ring frequency (GHz)'"
 puts $channel "set xrange \[-0.1:0.8\]"
 puts $channel "set yrange \[0:2.0\]"
 puts $channel "set grid"
-puts $channel "set title 'tuning curve of the slice, whole slice as load'"
+puts $channel "set title 'tuning curve of the ring with its network and next-stage loads'"
 puts $channel "plot [join $plot ", \\\n     "]"
 close $channel
 exec gnuplot $script

@@ -24,32 +24,38 @@ pseudo-differentially make the converter.
 ## Results
 
 The table below gives each row of the specification with its worst figure
-over its corners, from `signoff sim` runs of each bench at each of its
-corners on 2026-12-22 (datasheet sections 5 and 6), on the schematic with
-estimated wire loads; no block is drawn yet. CI's `signoff run` repeats
-them. Rows marked open stand in signoff/pending with their reason.
+over its corners, from the `signoff run` that `make test` made in a clean
+clone on 2026-12-22 (datasheet section 5). The counter core is drawn and
+simulated extracted; every other block is simulated on its schematic with
+estimated wire loads. Rows marked open stand in signoff/pending with their
+reason.
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
 | ramp_slips, coarse-fine slips over a full-scale ramp | 0 | 0 slips | every corner | met |
-| slice_typ, mean code at mid-scale against 16 f_VCO / f_s | 0.5 codes | 0.035 codes | tt | met |
-| power at mid-scale | 2.4 mW | 0.488 mW | tt | met |
-| ring_startup, 0.8 V input | 100 ns | 26.6 ns | slow_cold | met |
+| slice_typ, mean code at mid-scale against 16 f_VCO / f_s | 0.5 codes | 0.0022 codes | tt | met |
+| power at mid-scale | 2.4 mW | 0.617 mW | tt | met |
+| ring_startup, 0.8 V input | 100 ns | 7.18 ns | slow_cold | met |
 | ring_mode, cycles out of order | 0 | 0 cycles | every corner | met |
-| tuning_range, f_max - f_min | 500 MHz | 377.5 MHz | slow_hot | open |
-| fvco_max, full-scale input | 1.8 GHz | 1.534 GHz | fast_cold | met |
-| counter_settle, bit 1, share of T | 0.40 | 0.296 | slow_cold | met, schematic |
-| counter_decisions, 20 samples of 16 | 0 | 0 errors | slow_hot, slow_cold | met, schematic |
-| counter_handover, fewest old or new phase-0 readings (project row) | 1 | 3 readings | slow_cold | met, schematic |
-| fvco_wrap, f at -0.1 V (project row) | 1.85 GHz | 1.594 GHz | fast_cold | met |
+| tuning_range, f_max - f_min | 500 MHz | 522.2 MHz | slow_hot | met |
+| fvco_max, full-scale input | 1.8 GHz | 1.628 GHz | fast_cold | met |
+| counter_settle, bit 1, share of T | 0.40 | 0.3629 | slow_hot | met, extracted |
+| counter_decisions, 20 samples of 16 | 0 | 0 errors | slow_hot, slow_cold | met, extracted |
+| counter_handover, fewest old or new phase-0 readings (project row) | 1 | 2 readings | slow_cold | met, extracted |
+| counter_powerup, periods to count in step after power-up (project row) | 2 | 2.57 periods | slow_cold | open, extracted |
+| slice_samples, codes more than one off the ring's phase (project row) | 0 | 0 errors | tt | met |
+| fvco_wrap, f at -0.1 V (project row) | 1.85 GHz | 1.711 GHz | fast_cold | met |
+| core_count, drawn core's count from power-up (counter_core) | 0 | 0 errors | every corner | met, extracted |
 | model_agreement, model_sndr | 2%, 62 dB | - | - | open, model not built |
 | logic_bench, logic_reset | 0, 0 | - | - | open, model bench not built |
 | flow_setup, flow_hold, flow_violations, flow_period, flow_derate | - | - | - | open, flow not built |
 
-The datasheet draft (doc/datasheet.rst) has the frequency plan, every figure
-by corner and the porting notes. The design review table is in
-doc/design_review.rst and the design failures met so far in
-doc/failures.rst.
+The crossing corners (`make crossings`, doc/crossings.rst) meet every row
+but counter_settle at ss with bcs passives, -40 C and -0.1 V input (0.4043
+T). The datasheet draft (doc/datasheet.rst) has the frequency plan, every
+figure by corner, the counter layout, the benches' CPU time and the porting
+notes. The design review table is in doc/design_review.rst and the design
+failures met so far in doc/failures.rst.
 
 ## Set-up
 
@@ -61,8 +67,9 @@ second runs the tests and the whole sign-off.
     make test
 
 The project needs ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, Icarus
-Verilog 13 with its ngspice co-simulation library, Tcl 8.6, GNU make and
-`signoff`, the sign-off command of this workplace. The last line that
+Verilog 13 with its ngspice co-simulation library, Magic (make layout),
+KLayout (make layout-figure), Tcl 8.6, GNU make and `signoff`, the sign-off
+command of this workplace. The last line that
 `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item stands in signoff/pending, which
 `make test` prints after the run.
@@ -85,6 +92,9 @@ SIGNOFF OPEN means that every failing item stands in signoff/pending, which
 | sim-typ       | ramp bench at tt |
 | corners       | ramp and tune benches at every corner |
 | mc-core       | mismatch runs of the coarse counter decisions |
-| test          | measurement tests, readout testbench, then `signoff run` |
+| test          | measurement and count tests, readout testbench, then `signoff run` of both configurations |
 | logic         | readout testbench in Icarus |
-| layout, model-check, pnr, datasheet | not built yet |
+| layout        | draws the counter core with Magic (build/layout/counter_core.gds) |
+| layout-figure | redraws doc/figures/layout.png from that GDS |
+| crossings     | settle, startup, tune, count and mc at the crossing corners, outside CI (`make -j 3 crossings`) |
+| model-check, pnr, datasheet | not built yet |

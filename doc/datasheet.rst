@@ -312,7 +312,7 @@ were taken on the first cut's ring and counter. In the mc comparison the
 whole slice replaced the nine-amplifier cut in a copy of benches/mc.sp,
 with the same seeds. The ring frequency agrees within 0.05%, and the hold
 differs by up to 12 ps, which was not traced further; neither scores an
-error.
+error. The startup bench was not compared with a whole-slice run.
 
 Every transient uses trapezoidal integration. The tune, startup and settle
 benches, whose figures are frequencies and times, keep reltol 1e-4 with a
@@ -323,11 +323,22 @@ ngspice otherwise lowers to 1 when co-simulation bridges are present
 (doc/failures.rst, failure 14).
 
 The CPU time of each bench at each corner is listed below, measured with
-/usr/bin/time around one `signoff sim -j 1` run each on 2026-12-22, with
-eight runs sharing the 8-core machine. It includes signoff's own extraction
-and set-up, about 2 s a run.
+/usr/bin/time around one `signoff sim -j 1` run each on 2026-12-22 (commit
+b2217f0), with up to eight runs sharing the 8-core machine. It includes
+signoff's own extraction and set-up, about 2 s a run. The mc figures are
+for one sample, the mean of four (189 and 216 s).
 
-@CPUTABLE@
+=======  =======  ========  =========  =========  ==============================
+Bench    tt       slow_hot  slow_cold  fast_cold  Runs in make test
+=======  =======  ========  =========  =========  ==============================
+ramp     453 s    400 s     402 s      506 s      4
+dc       164 s    -         -          -          1
+tune     44 s     66 s      66 s       34 s       4
+startup  103 s    90 s      86 s       105 s      4, and 4 for the planted fault
+settle   -        35 s      34 s       -          2
+mc       -        47 s      54 s       -          20 samples at each corner
+count    53 s     71 s      67 s       35 s       4 (signoff/counter_core.toml)
+=======  =======  ========  =========  =========  ==============================
 
 The whole `make test` in a clean clone (.ci/run, commit d33eb9d, empty
 HOME, 2026-12-22) took 752 s of wall time and 82 CPU-minutes (user

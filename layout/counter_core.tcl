@@ -14,7 +14,7 @@
 
 #   name  type  w     l     column  left    gate    right
 set latch_devices {
-    xip   p     0.15  0.13   1      dn      d       vdd
+    xip   p     0.4   0.13   1      dn      d       vdd
     xps2  p     0.15  0.13   3      vdd     d       setb
     xps1  p     0.15  0.13   5      setb    en      vdd
     xpq1  p     2.4   0.13   7      vdd     setb    q

@@ -16,12 +16,17 @@
 * makes the latch come up with q high. The drawn wiring adds about as much
 * load to q and qb as the devices do, which cut a threefold imbalance to a
 * few millivolts, so the q device is 0.6 um wide and the qb device long.
+*
+* The PMOS of the local inverter is wider than its NMOS on purpose. At power-up
+* a latch output sits near 0.4 V at ss and -40 C, and a minimum PMOS then
+* leaves dn halfway up when the first enable arrives. resetb stays high, the
+* latch can't take a low d, and bit 1 passes mid levels on for two periods.
 
 .subckt gated_latch d db en q qb vdd vss
 
 * local complement of d
 xin  dn     d      vss vss sg13_lv_nmos w=0.15u l=0.13u  $ minimum, off the critical path
-xip  dn     d      vdd vdd sg13_lv_pmos w=0.15u l=0.13u  $ minimum
+xip  dn     d      vdd vdd sg13_lv_pmos w=0.4u  l=0.13u  $ charges dn and resetb's gate during the supply ramp
 
 * input gates, setb = nand(d, en) and resetb = nand(dn, en)
 xps1 setb   en     vdd vdd sg13_lv_pmos w=0.15u l=0.13u  $ minimum, restores setb after en falls

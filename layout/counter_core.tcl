@@ -28,10 +28,10 @@ set latch_devices {
     xns1  n     0.65  0.13   5      ns      en      setb
     xnq2  n     0.35  0.13   8      vss     setb    nq
     xnq1  n     0.35  0.13  10      nq      qb      q
-    xdq1  n     1.1   0.13  12      q       en      dq
-    xdq2  n     1.1   0.13  14      dq      db      vss
-    xdb2  n     1.1   0.13  16      vss     d       dqb
-    xdb1  n     1.1   0.13  18      dqb     en      qb
+    xdq1  n     1.4   0.13  12      q       en      dq
+    xdq2  n     1.4   0.13  14      dq      db      vss
+    xdb2  n     1.4   0.13  16      vss     d       dqb
+    xdb1  n     1.4   0.13  18      dqb     en      qb
     xnb1  n     0.35  0.13  20      qb      q       nb
     xnb2  n     0.35  0.13  22      nb      resetb  vss
     xnr1  n     0.65  0.13  25      resetb  en      nr

@@ -49,9 +49,9 @@ xnb1 qb     q      nb  vss sg13_lv_nmos w=0.35u l=0.13u  $ mirror of xnq1
 xnb2 nb     resetb vss vss sg13_lv_nmos w=0.35u l=0.13u  $ mirror of xnq2
 
 * pull-down stacks, q falls on en with db high and qb on en with d high
-xdq1 q      en     dq  vss sg13_lv_nmos w=1.1u  l=0.13u  $ falling output against the route to the bank
-xdq2 dq     db     vss vss sg13_lv_nmos w=1.1u  l=0.13u  $ matches xdq1
-xdb1 qb     en     dqb vss sg13_lv_nmos w=1.1u  l=0.13u  $ mirror of xdq1
-xdb2 dqb    d      vss vss sg13_lv_nmos w=1.1u  l=0.13u  $ mirror of xdq2
+xdq1 q      en     dq  vss sg13_lv_nmos w=1.4u  l=0.13u  $ falling output against the route to the bank, sets bit 1's settling
+xdq2 dq     db     vss vss sg13_lv_nmos w=1.4u  l=0.13u  $ matches xdq1
+xdb1 qb     en     dqb vss sg13_lv_nmos w=1.4u  l=0.13u  $ mirror of xdq1
+xdb2 dqb    d      vss vss sg13_lv_nmos w=1.4u  l=0.13u  $ mirror of xdq2
 
 .ends gated_latch

@@ -14,7 +14,7 @@
 
 #   name  type  w     l     column  left    gate    right
 set latch_devices {
-    xip   p     0.15  0.13   1      dn      d       vdd
+    xip   p     0.4   0.13   1      dn      d       vdd
     xps2  p     0.15  0.13   3      vdd     d       setb
     xps1  p     0.15  0.13   5      setb    en      vdd
     xpq1  p     2.4   0.13   7      vdd     setb    q
@@ -28,10 +28,10 @@ set latch_devices {
     xns1  n     0.65  0.13   5      ns      en      setb
     xnq2  n     0.35  0.13   8      vss     setb    nq
     xnq1  n     0.35  0.13  10      nq      qb      q
-    xdq1  n     1.1   0.13  12      q       en      dq
-    xdq2  n     1.1   0.13  14      dq      db      vss
-    xdb2  n     1.1   0.13  16      vss     d       dqb
-    xdb1  n     1.1   0.13  18      dqb     en      qb
+    xdq1  n     1.4   0.13  12      q       en      dq
+    xdq2  n     1.4   0.13  14      dq      db      vss
+    xdb2  n     1.4   0.13  16      vss     d       dqb
+    xdb1  n     1.4   0.13  18      dqb     en      qb
     xnb1  n     0.35  0.13  20      qb      q       nb
     xnb2  n     0.35  0.13  22      nb      resetb  vss
     xnr1  n     0.65  0.13  25      resetb  en      nr

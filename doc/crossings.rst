@@ -46,8 +46,8 @@ Every run below is `signoff sim -j 1 signoff/crossings/crossings.toml BENCH
 --corner CORNER --out build/crossings/RUN`, started by make crossings on
 2026-12-22, with the run named BENCH.CORNER. The tune and startup runs
 (14:42 to 14:45 UTC) contain no drawn block and did not change with the
-counter core. The settle, count and mc runs (15:16 to 15:24 UTC) simulate
-the drawn counter core of commit a189947 as extracted from
+counter core. The settle, count and mc runs (16:36 to 16:42 UTC) simulate
+the drawn counter core of commit fdf2aa2 as extracted from
 build/layout/counter_core.gds, and every other block on its schematic. The
 mc run centres its instants 15 ps before the crossing (--at
 flip=-15e-12), where the phase-0 amplifier flips at fast_cold. CPU is user
@@ -58,21 +58,21 @@ corners.
 =============================  ====================  =======  =======  =======  =====
 Run                            Figure                Value    Limit    Status   CPU
 =============================  ====================  =======  =======  =======  =====
-settle.sf_cold                 fraction (T)          0.3584   0.40     met      31 s
-settle.sf_cold                 counter_lock_periods  0.03     2        met      31 s
-settle.sf_cold                 f_vco_ghz             0.9475   none              31 s
-settle.sf_hot                  fraction (T)          0.3758   0.40     met      31 s
-settle.sf_hot                  counter_lock_periods  0.94     2        met      31 s
-settle.sf_hot                  f_vco_ghz             0.9432   none              31 s
-settle.fs_cold                 fraction (T)          0.3354   0.40     met      36 s
-settle.fs_cold                 counter_lock_periods  0.04     2        met      36 s
-settle.fs_cold                 f_vco_ghz             0.9462   none              36 s
-settle.fs_hot                  fraction (T)          0.3480   0.40     met      33 s
-settle.fs_hot                  counter_lock_periods  0.94     2        met      33 s
-settle.fs_hot                  f_vco_ghz             0.9308   none              33 s
-settle.slow_cold_bcs.negative  fraction (T)          0.4043   0.40     missed   38 s
-settle.slow_cold_bcs.negative  counter_lock_periods  1.61     2        met      38 s
-settle.slow_cold_bcs.negative  f_vco_ghz             0.8908   none              38 s
+settle.sf_cold                 fraction (T)          0.3387   0.40     met      46 s
+settle.sf_cold                 counter_lock_periods  0.03     2        met      46 s
+settle.sf_cold                 f_vco_ghz             0.9475   none              46 s
+settle.sf_hot                  fraction (T)          0.3545   0.40     met      40 s
+settle.sf_hot                  counter_lock_periods  0.94     2        met      40 s
+settle.sf_hot                  f_vco_ghz             0.9433   none              40 s
+settle.fs_cold                 fraction (T)          0.3301   0.40     met      44 s
+settle.fs_cold                 counter_lock_periods  0.04     2        met      44 s
+settle.fs_cold                 f_vco_ghz             0.9462   none              44 s
+settle.fs_hot                  fraction (T)          0.3418   0.40     met      36 s
+settle.fs_hot                  counter_lock_periods  0.94     2        met      36 s
+settle.fs_hot                  f_vco_ghz             0.9308   none              36 s
+settle.slow_cold_bcs.negative  fraction (T)          0.3882   0.40     met      36 s
+settle.slow_cold_bcs.negative  counter_lock_periods  0.10     2        met      36 s
+settle.slow_cold_bcs.negative  f_vco_ghz             0.8908   none              36 s
 startup.sf_cold                start_ns              4.252    100      met      87 s
 startup.sf_cold                wrong_mode            0        0        met      87 s
 startup.fs_cold                start_ns              4.406    100      met      85 s
@@ -98,38 +98,38 @@ tune.slow_hot_bcs              fneg_ghz              0.8697   1.85     met      
 tune.fast_cold_wcs             range_mhz             716.09   none              31 s
 tune.fast_cold_wcs             fmax_ghz              1.5479   1.8      met      31 s
 tune.fast_cold_wcs             fneg_ghz              1.6325   1.85     met      31 s
-count.sf_cold                  errors (63 readings)  0        0        met      67 s
-count.sf_hot                   errors (63 readings)  0        0        met      65 s
-count.fs_cold                  errors (63 readings)  0        0        met      66 s
-count.fs_hot                   errors (63 readings)  0        0        met      63 s
-mc.fast_cold                   decision_errors       0        0        met      269 s
-mc.fast_cold                   handover_reads        2        1 min    met      269 s
+count.sf_cold                  errors (63 readings)  0        0        met      59 s
+count.sf_hot                   errors (63 readings)  0        0        met      60 s
+count.fs_cold                  errors (63 readings)  0        0        met      61 s
+count.fs_hot                   errors (63 readings)  0        0        met      62 s
+mc.fast_cold                   decision_errors       0        0        met      297 s
+mc.fast_cold                   handover_reads        2        1 min    met      297 s
 =============================  ====================  =======  =======  =======  =====
 
-The runs took about 1900 CPU seconds in all. Limits are maxima unless
+The runs took about 1950 CPU seconds in all. Limits are maxima unless
 marked min.
 
 3 Findings
 ----------
 
-At ss with bcs passives, -40 C and -0.1 V input, bit 1 settles in 0.4043 T,
-over the 0.40 limit, with the ring at 0.891 GHz against about 0.77 GHz at
-slow_cold with 0 V input. This is the case of design review finding 5, and
-it stands in signoff/pending under crossings. At the sf and fs crossings the
-worst is 0.3758 T (sf_hot). Before the core's wiring was reworked
-(doc/failures.rst, failure 20) the same runs gave 0.4355 T there, 0.3934 T
-at sf_hot, and missed counter_powerup at sf_cold, sf_hot and fs_cold (2.69
-to 5.18 periods); all of those are now met.
+Every crossing meets its row. The closest is bit 1's settling at ss with
+bcs passives, -40 C and -0.1 V input, the case of design review finding 5:
+0.3882 T against 0.40, with the ring at 0.891 GHz against about 0.77 GHz at
+slow_cold with 0 V input. At the sf and fs crossings the worst is 0.3545 T
+(sf_hot). On the earlier cores the same runs had missed: 0.4355 T there
+before the core's wiring was reworked (doc/failures.rst, failure 20), with
+counter_powerup missed at sf_cold, sf_hot and fs_cold (2.69 to 5.18
+periods), and 0.4043 T after it, before the latch repair of failure 21.
 
 For design review finding 23, bit 2 was the last bit to fall into step at
-sf in the runs on the earlier core, missing one toggle of A up to 2.8 ns and
-one of B up to 3.8 ns after the start. In the present runs the whole counter
-is in step within 0.03 periods at sf_cold and 0.94 at sf_hot, and the count
-bench reads every one of its 63 instants in step at sf and fs. The overlap
-of qb1 and qbb1 itself was not measured.
+sf in the runs on the first drawn core, missing one toggle of A up to 2.8 ns
+and one of B up to 3.8 ns after the start. In the present runs the whole
+counter is in step within 0.03 periods at sf_cold and 0.94 at sf_hot, and
+the count bench reads every one of its 63 instants in step at sf and fs.
+The overlap of qb1 and qbb1 itself was not measured.
 
-At fast_cold the phase-0 amplifier flips 10 to 26 ps before the crossing,
-and the counter holds its old state 92 to 95 ps after the latest instant
+At fast_cold the phase-0 amplifier flips 12 to 24 ps before the crossing,
+and the counter holds its old state 90 to 95 ps after the latest instant
 that read the old phase 0, over three mismatch samples with no decision
 error. A first run, whose ideal latches on phases 1 to 7 still sampled 58 ps
 after the pin as at the slow corners, scored one sample two codes off; with

@@ -139,7 +139,7 @@ so bit 1's route is the shortest.
 ---------
 
 The figures below come from the `signoff run` of both configurations that
-`make test` made in a clean clone of commit d33eb9d on 2026-12-22 (.ci/run,
+`make test` made in a clean clone of commit fdf2aa2 on 2026-12-22 (.ci/run,
 section 7), with the counter core extracted. Each bench ran at each corner
 that its rows name, mc with 20 mismatch samples a corner. signoff/phedgecount
 ended SIGNOFF OPEN, with only the rows of signoff/pending failing, and
@@ -163,11 +163,11 @@ f at vdd input (GHz)       0.230    0.109     see below  0.469      startup
 =========================  =======  ========  =========  =========  =======
 
 At tt with 0.4 V input the ring runs at 0.830 GHz; the mean of sixteen codes
-is 106.1875 against 106.1853 expected (code error 0.0022), no sample is
+is 106.1875 against 106.1893 expected (code error 0.0018), no sample is
 more than one code off the ring's own phase advance (sample errors 0), and
-the slice draws 0.617 mW from vdd (dc bench). On the schematic core the
-same bench gave 0.513 mW; the extracted wiring of the counter accounts for
-the difference.
+the slice draws 0.627 mW from vdd (dc bench). On the first schematic core
+the same bench gave 0.513 mW; the counter's extracted wiring and its
+larger devices account for the difference.
 
 The startup bench holds its input at vdd for 130 ns, 20.8 to 119 periods of
 the ring there. The ring does not stop at vdd at tt, slow_hot or fast_cold,
@@ -190,27 +190,25 @@ own crossing half a period ahead.
 Figure                            slow_hot            slow_cold           Bench
 ================================  ==================  ==================  =======
 ring frequency                    0.766 GHz           0.771 GHz           settle
-bit-1 settling, A1 / B1 (T)       0.3629 / 0.3608     0.3462 / 0.3467     settle
-same, schematic core (T)          0.2398 / 0.2421     0.2284 / 0.2307     settle
-periods to count in step          0.02                2.57                settle
+bit-1 settling, A1 / B1 (T)       0.3496 / 0.3501     0.3350 / 0.3370     settle
+same, schematic core (T)          0.2386 / 0.2449     0.2287 / 0.2348     settle
+periods to count in step          0.02                0.10                settle
 decision errors, 20 x 16          0                   0                   mc
 fewest readings of one kind       3                   2                   mc
-amplifier flip, rising (ps)       -66.2 to -43.8      -74.1 to -52.7      mc
-amplifier flip, falling (ps)      -62.5 to -45.2      -70.3 to -52.2      mc
-least hold after an old reading   232.4 ps            249.7 ps            mc
+amplifier flip, rising (ps)       -66.5 to -43.4      -69.1 to -57.0      mc
+amplifier flip, falling (ps)      -66.6 to -48.1      -71.6 to -53.2      mc
+least hold after an old reading   232.9 ps            243.2 ps            mc
 ================================  ==================  ==================  =======
 
 The schematic-core line comes from `signoff sim ... settle --schematic` runs
-of 2026-12-22 on the same circuit. Extraction adds about 0.12 T, against the
-0.07 T that the plan allows, and the crossing at ss with bcs passives,
--40 C and -0.1 V input reaches 0.4043 T (section 9). The counter takes 2.57
-periods to count in step at slow_cold against the 2 of row counter_powerup
-(doc/failures.rst, failure 20). The flip is the offset of the phase-0
-amplifier's clock pin from the phase-0 crossing at which its reading
-changes from the old level to the new, negative when the pin leads. The
-hold is the time from an instant that read the old phase 0 until the
-counter that its crossing toggles leaves 90% of its old level; such a
-sample selects that counter.
+of 2026-12-22 on the same circuit. Extraction adds about 0.10 T, against the
+0.07 T that the plan allows, and the crossing at ss with bcs passives, -40 C
+and -0.1 V input reaches 0.3882 T (section 9). The flip is the offset of the
+phase-0 amplifier's clock pin from the phase-0 crossing at which its reading
+changes from the old level to the new, negative when the pin leads. The hold
+is the time from an instant that read the old phase 0 until the counter that
+its crossing toggles leaves 90% of its old level; such a sample selects that
+counter.
 
 6 Counter core layout
 ---------------------
@@ -218,7 +216,7 @@ sample selects that counter.
 The counter core (buffer and double counter) is drawn by
 layout/counter_core.tcl, a Magic script that places the kit's device
 generators, and make layout writes build/layout/counter_core.gds. The cell
-is 56.40 x 52.77 um, which signoff reports as 2993 um2. The gated latch is
+is 56.40 x 53.97 um, which signoff reports as 3061 um2. The gated latch is
 drawn once, as a single row of 28 device columns, and placed eight times in
 four rows, bit 1 at the bottom next to the buffer and bit 4 at the top. In
 each row the A latch sits on the left and the B latch, mirrored, on the
@@ -247,14 +245,14 @@ every other net and the rails, is listed below.
 ====================================  ===============
 Net                                   Wiring
 ====================================  ===============
-php, phn (enables of bit 1)           7.4, 7.2 fF
+php, phn (enables of bit 1)           7.5, 7.2 fF
 ena2, enb2 (skewed enables of bit 2)  5.6, 5.6 fF
 qa1, qab1, qb1, qbb1                  9.3, 9.4, 10.0, 12.7 fF
-qa2, qab2, qb2, qbb2                  10.2, 10.9, 14.6, 17.4 fF
-qa3, qab3, qb3, qbb3                  9.3, 9.4, 13.6, 16.2 fF
-qa4, qab4, qb4, qbb4                  9.5, 9.1, 8.1, 10.6 fF
+qa2, qab2, qb2, qbb2                  10.3, 10.9, 14.6, 17.5 fF
+qa3, qab3, qb3, qbb3                  9.3, 9.4, 13.6, 16.3 fF
+qa4, qab4, qb4, qbb4                  9.5, 9.2, 8.2, 10.6 fF
 phip, phin (from phase 7)             2.1, 1.7 fF
-all wiring (37.7 fF of it vdd-vss)    241.9 fF
+all wiring (40.8 fF of it vdd-vss)    244.2 fF
 ====================================  ===============
 
 7 Benches, settings and CPU time
@@ -340,8 +338,8 @@ mc       -        47 s      54 s       -          20 samples at each corner
 count    53 s     71 s      67 s       35 s       4 (signoff/counter_core.toml)
 =======  =======  ========  =========  =========  ==============================
 
-The whole `make test` in a clean clone (.ci/run, commit d33eb9d, empty
-HOME, 2026-12-22) took 752 s of wall time and 82 CPU-minutes (user
+The whole `make test` in a clean clone (.ci/run, commit fdf2aa2, empty
+HOME, 2026-12-22) took 824 s of wall time and 90 CPU-minutes (user
 plus system) on this 8-core machine with nothing else running, against
 budgets of 30 minutes and 150 CPU-minutes. The first cut's sign-off had
 needed about 310 CPU-minutes.
@@ -382,14 +380,14 @@ start-up           none                    a start-up aid, because a stopped rin
 ------------------
 
 make crossings runs the settle, startup, tune, count and mc benches at
-corners that split the locked ones (sf and fs at 1.08 V and both
-temperature ends, ss with bcs passives, ff with wcs passives, and mc at
-fast_cold), outside CI. Its runs of 2026-12-22 and their figures are in
-doc/crossings.rst. Every crossing meets its row but one: at ss with bcs
-passives, -40 C and -0.1 V input, bit 1 settles in 0.4043 T against 0.40
-(design review finding 5), which stands in signoff/pending. At fast_cold the
-counter holds 92 ps or more after an instant that read the old phase 0, with
-no decision error in three mismatch samples.
+corners that split the locked ones (sf and fs at 1.08 V and both temperature
+ends, ss with bcs passives, ff with wcs passives, and mc at fast_cold),
+outside CI. Its runs of 2026-12-22 and their figures are in
+doc/crossings.rst. Every crossing meets its row. The closest is bit 1's
+settling at ss with bcs passives, -40 C and -0.1 V input, 0.3882 T against
+0.40 (design review finding 5). At fast_cold the counter holds 90 ps or more
+after an instant that read the old phase 0, with no decision error in three
+mismatch samples.
 
 10 Open items
 -------------
@@ -397,8 +395,7 @@ no decision error in three mismatch samples.
 Every row not met, and every part not built, stands in signoff/pending with
 its reason. The model, the readout's flow, the logic bench and the two
 planted faults that need them (Rconn at a third, the mux select) are later
-work. Of the built rows, counter_powerup misses at slow_cold (2.57 periods
-against 2), and the crossing above misses counter_settle.
+work. Every built row is met at its corners and at the crossings.
 
 The model's SNDR bench is to take a coherent tone in bin 31 of the 2^14
 sample record (236.5 kHz at 125 MS/s), at every corner. Its harmonics up to

@@ -67,8 +67,7 @@ model and is taken up with it.
      - Schematic budget 0.25 T, 0.07 T for extraction, 0.08 T for the
        crossing.
      - make crossings: settle at ss with bcs passives, -40 C and -0.1 V
-     - covered; 0.4043 T there, over the 0.40 row (signoff/pending,
-       crossings)
+     - covered; met (doc/crossings.rst)
    * - 6
      - At 1.8 GHz with 1.9 GHz/V, f(-0.1 V) reaches 2.0 GHz and a code wraps.
      - risk
@@ -91,7 +90,7 @@ model and is taken up with it.
      - mc with two short passes and a .ic start, instants 2 ns apart, tune
        with seven short points.
      - CPU time of each bench and of .ci/run, datasheet section 7
-     - covered; make test now takes about 82 CPU-minutes and 12.5
+     - covered; make test now takes about 90 CPU-minutes and 13.7
        minutes on this 8-core machine (datasheet section 7)
    * - 9
      - The model bench repeats the tune sweep and three slice runs at every
@@ -200,8 +199,8 @@ model and is taken up with it.
        its route and the nine amplifiers, and project row counter_powerup
        holds the periods until the counter counts in step at 2.
      - settle bench at slow_hot and slow_cold; make test-measure
-     - covered; met on the schematic, missed on the extracted core
-       (signoff/pending)
+     - covered; met on the extracted core at both slow corners after the
+       latch repair of doc/failures.rst, failure 21
    * - 20
      - No netlist loaded the route from the counter to sense channels 8 to
        15, and B1 settled in 0.296 T at slow_cold on the schematic against
@@ -211,8 +210,8 @@ model and is taken up with it.
        outwards, faster q fall, larger stacks and buffer, buffer tap one
        stage ahead of phase 0 (doc/failures.rst, failure 16).
      - settle at both slow corners; make crossings
-     - covered; 0.248 and 0.239 T on the schematic, and on the extracted
-       core see datasheet section 5
+     - covered; 0.245 and 0.235 T on the schematic, 0.350 and 0.337 T on
+       the extracted core (datasheet section 5)
    * - 21
      - The pending reason for tuning_range did not fit the project's
        figures, and no attempt was recorded.

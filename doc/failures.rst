@@ -259,9 +259,31 @@ q holder 0.9 um, after the track change   slow_cold    0.367     2.08 periods
 adopted, drawn                            slow_cold    0.347     2.57 periods
 ========================================  ===========  ========  ============
 
-The counter still takes 2.57 periods at slow_cold against the 2-period
-row. Every latch now comes up with q high; what remains is the ring's first
-weak phase-0 swings after power-up, during which A1 resolves
-late and B1 moves one interval early. The row stands open in
-signoff/pending. Closing the rest of the settle gap to the plan's 0.32 T
-would need a latch drawn in a shorter row than its present 28 columns.
+That left the counter 2.57 periods from counting in step at slow_cold,
+against the 2-period row; failure 21 gives its cause. Closing the rest of
+the settle gap to the plan's 0.32 T would need a latch drawn in a shorter
+row than its present 28 columns.
+
+21. Counter latch stalled after power-up at slow_cold
+-----------------------------------------------------
+
+With every latch coming up with q high, the extracted counter still took
+2.57 periods to count in step at slow_cold, and no change to the holding
+devices moved its lock time (4.238 ns). The ring was at full swing from
+1 ns. The stall was inside the latch: during the supply ramp each latch's
+low output sat near 0.35 to 0.42 V, and at ss, -40 C the minimum PMOS of the
+local inverter (xip, 0.15 um) charged dn far too slowly (A1's dn at 0.41 V
+at 1.0 ns and 0.63 V at 1.4 ns). In the first enable window A1's resetb
+therefore sagged to 0.44 to 0.59 V without falling, qab1 was pulled up only
+by the weak qb holder, and A1 ended the phase at mid levels, which B1 then
+copied, so bit 1 missed a whole period. An ideal switch holding both
+enables low through the ramp gave 1.61 periods, depending on which way A1
+went first, so the enables were not the cause.
+
+Fix: xip is 0.4 um. At 0.25 um the stall remained (2.57 periods), and at
+0.3 um it passed at the slow corners but took 3.89 periods at ss with bcs
+passives, -40 C and -0.1 V input. The falling stacks also went from 1.1 to
+1.4 um, which brought bit 1 at that crossing from 0.4001 to 0.3882 T (1.3
+and 1.7 um gave 0.3879 and 0.3891 T on the first extraction). The settle
+bench then gives 0.10 and 0.02 periods at slow_cold and slow_hot and
+0.3370 and 0.3501 T, extracted, and the core grew to 56.40 x 53.97 um.

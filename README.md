@@ -33,16 +33,16 @@ reason.
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
 | ramp_slips, coarse-fine slips over a full-scale ramp | 0 | 0 slips | every corner | met |
-| slice_typ, mean code at mid-scale against 16 f_VCO / f_s | 0.5 codes | 0.0022 codes | tt | met |
-| power at mid-scale | 2.4 mW | 0.617 mW | tt | met |
+| slice_typ, mean code at mid-scale against 16 f_VCO / f_s | 0.5 codes | 0.0018 codes | tt | met |
+| power at mid-scale | 2.4 mW | 0.627 mW | tt | met |
 | ring_startup, 0.8 V input | 100 ns | 7.18 ns | slow_cold | met |
 | ring_mode, cycles out of order | 0 | 0 cycles | every corner | met |
 | tuning_range, f_max - f_min | 500 MHz | 522.2 MHz | slow_hot | met |
 | fvco_max, full-scale input | 1.8 GHz | 1.628 GHz | fast_cold | met |
-| counter_settle, bit 1, share of T | 0.40 | 0.3629 | slow_hot | met, extracted |
+| counter_settle, bit 1, share of T | 0.40 | 0.3501 | slow_hot | met, extracted |
 | counter_decisions, 20 samples of 16 | 0 | 0 errors | slow_hot, slow_cold | met, extracted |
 | counter_handover, fewest old or new phase-0 readings (project row) | 1 | 2 readings | slow_cold | met, extracted |
-| counter_powerup, periods to count in step after power-up (project row) | 2 | 2.57 periods | slow_cold | open, extracted |
+| counter_powerup, periods to count in step after power-up (project row) | 2 | 0.10 periods | slow_cold | met, extracted |
 | slice_samples, codes more than one off the ring's phase (project row) | 0 | 0 errors | tt | met |
 | fvco_wrap, f at -0.1 V (project row) | 1.85 GHz | 1.711 GHz | fast_cold | met |
 | core_count, drawn core's count from power-up (counter_core) | 0 | 0 errors | every corner | met, extracted |
@@ -50,12 +50,12 @@ reason.
 | logic_bench, logic_reset | 0, 0 | - | - | open, model bench not built |
 | flow_setup, flow_hold, flow_violations, flow_period, flow_derate | - | - | - | open, flow not built |
 
-The crossing corners (`make crossings`, doc/crossings.rst) meet every row
-but counter_settle at ss with bcs passives, -40 C and -0.1 V input (0.4043
-T). The datasheet draft (doc/datasheet.rst) has the frequency plan, every
-figure by corner, the counter layout, the benches' CPU time and the porting
-notes. The design review table is in doc/design_review.rst and the design
-failures met so far in doc/failures.rst.
+The crossing corners (`make crossings`, doc/crossings.rst) meet every row;
+the closest is counter_settle at ss with bcs passives, -40 C and -0.1 V
+input (0.3882 T). The datasheet draft (doc/datasheet.rst) has the frequency
+plan, every figure by corner, the counter layout, the benches' CPU time and
+the porting notes. The design review table is in doc/design_review.rst and
+the design failures met so far in doc/failures.rst.
 
 ## Set-up
 

@@ -68,8 +68,8 @@ second runs the tests and the whole sign-off.
 
 The project needs ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, Icarus
 Verilog 13 with its ngspice co-simulation library, Magic (make layout),
-KLayout (make layout-figure), Tcl 8.6, GNU make and `signoff`, the sign-off
-command of this workplace. The last line that
+KLayout (make layout-figure), gnuplot (doc/figures/tuning.tcl), Tcl 8.6, GNU
+make and `signoff`, the sign-off command of this workplace. The last line that
 `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item stands in signoff/pending, which
 `make test` prints after the run.

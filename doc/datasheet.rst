@@ -298,6 +298,10 @@ mc, three samples: least hold     235.3, 252.4,        247.4, 252.9,
 (ps)                              247.4                259.9
 mc, three samples: errors,        0, 0, 0 / 3, 4, 3    0, 0, 0 / 4, 3, 3
 fewest readings
+startup at slow_cold: start (ns)  7.26                 7.183
+startup at slow_cold: noise       1.882e-14            1.933e-14
+density (A/rtHz)
+startup at slow_cold: CPU         1464 s               86 s
 ================================  ===================  ===================
 
 The tune bench without the clocked amplifiers gives a 1.4% smaller range at
@@ -310,7 +314,9 @@ were taken on the first cut's ring and counter. In the mc comparison the
 whole slice replaced the nine-amplifier cut in a copy of benches/mc.sp,
 with the same seeds. The ring frequency agrees within 0.05%, and the hold
 differs by up to 12 ps, which was not traced further; neither scores an
-error. The startup bench was not compared with a whole-slice run.
+error. The startup comparison was made at slow_cold, where start-up is
+slowest, with the whole slice and its running clock in each of the three
+copies; it agrees within 1.1%.
 
 Every transient uses trapezoidal integration. The tune, startup and settle
 benches, whose figures are frequencies and times, keep reltol 1e-4 with a

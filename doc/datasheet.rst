@@ -281,13 +281,13 @@ count    counter core alone with its route, driven from power-up by two
          -0.1 V (signoff/counter_core.toml)
 =======  ================================================================
 
-In the settle and mc benches the other seven phases keep the input stages
-of their amplifiers (tail, input pair and precharge), so the ring and the
-clock see the whole bank. Each smaller bench was compared once with the
-whole slice at slow_hot, on runs of 2026-12-22, as listed below.
+In the settle and mc benches the other seven phases keep the input stages of
+their amplifiers (tail, input pair and precharge), so the ring and the clock
+see the whole bank. Each smaller bench was compared once with the whole
+slice at slow_hot, on runs of 2026-12-22, as listed below.
 
 ================================  ===================  ===================
-Figure at slow_hot                Whole slice          Smaller bench
+Figure                            Whole slice          Smaller bench
 ================================  ===================  ===================
 settle, A1 / B1 (T), first core   0.3000 / 0.3478      0.3001 / 0.3478
 tuning range (MHz), first ring    377.5                372.4

@@ -284,7 +284,8 @@ count    counter core alone with its route, driven from power-up by two
 In the settle and mc benches the other seven phases keep the input stages of
 their amplifiers (tail, input pair and precharge), so the ring and the clock
 see the whole bank. Each smaller bench was compared once with the whole
-slice at slow_hot, on runs of 2026-12-22, as listed below.
+slice, at slow_hot unless the line names another corner, on runs of
+2026-12-22, as listed below.
 
 ================================  ===================  ===================
 Figure                            Whole slice          Smaller bench

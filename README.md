@@ -81,7 +81,9 @@ SIGNOFF OPEN means that every failing item stands in signoff/pending, which
 | spice/     | one SPICE subcircuit a block |
 | rtl/       | readout logic and its co-simulation wrapper |
 | benches/   | ngspice benches and their Tcl measurements |
-| signoff/   | sign-off configuration, the locked limits and the open items |
+| signoff/   | sign-off configurations (slice, counter core, crossings), the locked limits and the open items |
+| layout/    | Magic script that draws the counter core |
+| mk/        | make fragments: logic, layout, crossing corners |
 | tests/     | tests of the measurement code and the readout, planted faults |
 | doc/       | datasheet draft, design review, failures, figures |
 

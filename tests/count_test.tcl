@@ -128,7 +128,6 @@ test text {a word among the values fails} -body {
     count::errors $times $phase $bits_a $bits_b 4e-9 60
 } -returnCodes error -match glob -result {*}
 
+set failed $tcltest::numTests(Failed)
 tcltest::cleanupTests
-if {$tcltest::numTests(Failed) > 0} {
-    exit 1
-}
+exit [expr {$failed > 0}]

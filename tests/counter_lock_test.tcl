@@ -226,4 +226,6 @@ test counter_lock-12 {a value that is not a number} -returnCodes error -match gl
     counter_lock $times [list $bad $wave $wave $wave] [list $wave $wave $wave $wave] [list $wave $wave $wave $wave] 0.0
 } -result {*not a number*}
 
-if {![info exists ::nocleanup]} {tcltest::cleanupTests}
+set failed $tcltest::numTests(Failed)
+tcltest::cleanupTests
+exit [expr {$failed > 0}]

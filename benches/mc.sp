@@ -72,16 +72,28 @@ xs vin clk f0 ca1 ca2 ca3 ca4 cb1 cb2 cb3 cb4 vdd 0 mc_cut
 .param d1=0.5n d2=0.5n d3=0.5n d4=0.5n d5=0.5n d6=0.5n d7=0.5n d8=0.5n
 .param d9=0.5n d10=0.5n d11=0.5n d12=0.5n d13=0.5n d14=0.5n d15=0.5n d16=0.5n
 
+* one scored instant
+* It arms a window gap after the previous pulse, takes the first trigger
+* crossing in it, holds its pulse for 1.1 ns and stays cleared until the
+* window closes.
+.subckt instant previous trigger one pulse delay=0.5n
+.model arm_window d_buffer (rise_delay={gap} fall_delay={gap+2.2n})
+.model hold       d_buffer (rise_delay=1.1n fall_delay=3.5n)
+.model fire       d_dff    (clk_delay={delay} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
+aarm   previous armed arm_window
+aidle  armed    idle  invert
+ahold  pulse    held  hold
+aclear [idle held] clear or2
+afire  one trigger NULL clear pulse NULL fire
+.ends instant
+
 .if (pass == 1)
 abaseonly dbase dclock buffer0
 .else
 * scored instants
 * Each instant's clock edge is fired by the ring's own phase-0 crossing, a
 * half or whole period ahead, so the clock pulses that slow the ring cannot
-* move the instants off their planned offsets. An instant arms a window
-* gap after the one before, takes the first trigger crossing of its kind
-* in it, holds its pulse for 1.1 ns and stays cleared until the window
-* closes.
+* move the instants off their planned offsets.
 bphase0 phase0 0 v=v(xs.p0)-v(xs.n0)
 aphase0 [phase0] [high0] ring_logic
 alow0   high0 low0 invert
@@ -94,120 +106,22 @@ atrigf  low0  trig_fall buffer0
 .endif
 apullup one pullup
 .model pullup     d_pullup
-.model arm_window d_buffer (rise_delay={gap} fall_delay={gap+2.2n})
-.model hold       d_buffer (rise_delay=1.1n fall_delay=3.5n)
-.model fire1  d_dff (clk_delay={d1} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
-.model fire2  d_dff (clk_delay={d2} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
-.model fire3  d_dff (clk_delay={d3} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
-.model fire4  d_dff (clk_delay={d4} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
-.model fire5  d_dff (clk_delay={d5} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
-.model fire6  d_dff (clk_delay={d6} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
-.model fire7  d_dff (clk_delay={d7} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
-.model fire8  d_dff (clk_delay={d8} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
-.model fire9  d_dff (clk_delay={d9} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
-.model fire10 d_dff (clk_delay={d10} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
-.model fire11 d_dff (clk_delay={d11} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
-.model fire12 d_dff (clk_delay={d12} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
-.model fire13 d_dff (clk_delay={d13} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
-.model fire14 d_dff (clk_delay={d14} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
-.model fire15 d_dff (clk_delay={d15} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
-.model fire16 d_dff (clk_delay={d16} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
-
-aarm1    dbase  arm1   arm_window
-aidle1   arm1   idle1  invert
-ahold1   q1     held1  hold
-aclear1  [idle1 held1] clear1 or2
-afire1   one trig_rise NULL clear1 q1 NULL fire1
-
-aarm2    q1     arm2   arm_window
-aidle2   arm2   idle2  invert
-ahold2   q2     held2  hold
-aclear2  [idle2 held2] clear2 or2
-afire2   one trig_rise NULL clear2 q2 NULL fire2
-
-aarm3    q2     arm3   arm_window
-aidle3   arm3   idle3  invert
-ahold3   q3     held3  hold
-aclear3  [idle3 held3] clear3 or2
-afire3   one trig_rise NULL clear3 q3 NULL fire3
-
-aarm4    q3     arm4   arm_window
-aidle4   arm4   idle4  invert
-ahold4   q4     held4  hold
-aclear4  [idle4 held4] clear4 or2
-afire4   one trig_rise NULL clear4 q4 NULL fire4
-
-aarm5    q4     arm5   arm_window
-aidle5   arm5   idle5  invert
-ahold5   q5     held5  hold
-aclear5  [idle5 held5] clear5 or2
-afire5   one trig_rise NULL clear5 q5 NULL fire5
-
-aarm6    q5     arm6   arm_window
-aidle6   arm6   idle6  invert
-ahold6   q6     held6  hold
-aclear6  [idle6 held6] clear6 or2
-afire6   one trig_rise NULL clear6 q6 NULL fire6
-
-aarm7    q6     arm7   arm_window
-aidle7   arm7   idle7  invert
-ahold7   q7     held7  hold
-aclear7  [idle7 held7] clear7 or2
-afire7   one trig_rise NULL clear7 q7 NULL fire7
-
-aarm8    q7     arm8   arm_window
-aidle8   arm8   idle8  invert
-ahold8   q8     held8  hold
-aclear8  [idle8 held8] clear8 or2
-afire8   one trig_rise NULL clear8 q8 NULL fire8
-
-aarm9    q8     arm9   arm_window
-aidle9   arm9   idle9  invert
-ahold9   q9     held9  hold
-aclear9  [idle9 held9] clear9 or2
-afire9   one trig_fall NULL clear9 q9 NULL fire9
-
-aarm10   q9     arm10  arm_window
-aidle10  arm10  idle10 invert
-ahold10  q10    held10 hold
-aclear10 [idle10 held10] clear10 or2
-afire10  one trig_fall NULL clear10 q10 NULL fire10
-
-aarm11   q10    arm11  arm_window
-aidle11  arm11  idle11 invert
-ahold11  q11    held11 hold
-aclear11 [idle11 held11] clear11 or2
-afire11  one trig_fall NULL clear11 q11 NULL fire11
-
-aarm12   q11    arm12  arm_window
-aidle12  arm12  idle12 invert
-ahold12  q12    held12 hold
-aclear12 [idle12 held12] clear12 or2
-afire12  one trig_fall NULL clear12 q12 NULL fire12
-
-aarm13   q12    arm13  arm_window
-aidle13  arm13  idle13 invert
-ahold13  q13    held13 hold
-aclear13 [idle13 held13] clear13 or2
-afire13  one trig_fall NULL clear13 q13 NULL fire13
-
-aarm14   q13    arm14  arm_window
-aidle14  arm14  idle14 invert
-ahold14  q14    held14 hold
-aclear14 [idle14 held14] clear14 or2
-afire14  one trig_fall NULL clear14 q14 NULL fire14
-
-aarm15   q14    arm15  arm_window
-aidle15  arm15  idle15 invert
-ahold15  q15    held15 hold
-aclear15 [idle15 held15] clear15 or2
-afire15  one trig_fall NULL clear15 q15 NULL fire15
-
-aarm16   q15    arm16  arm_window
-aidle16  arm16  idle16 invert
-ahold16  q16    held16 hold
-aclear16 [idle16 held16] clear16 or2
-afire16  one trig_fall NULL clear16 q16 NULL fire16
+xinstant1  dbase trig_rise one q1  instant delay={d1}
+xinstant2  q1    trig_rise one q2  instant delay={d2}
+xinstant3  q2    trig_rise one q3  instant delay={d3}
+xinstant4  q3    trig_rise one q4  instant delay={d4}
+xinstant5  q4    trig_rise one q5  instant delay={d5}
+xinstant6  q5    trig_rise one q6  instant delay={d6}
+xinstant7  q6    trig_rise one q7  instant delay={d7}
+xinstant8  q7    trig_rise one q8  instant delay={d8}
+xinstant9  q8    trig_fall one q9  instant delay={d9}
+xinstant10 q9    trig_fall one q10 instant delay={d10}
+xinstant11 q10   trig_fall one q11 instant delay={d11}
+xinstant12 q11   trig_fall one q12 instant delay={d12}
+xinstant13 q12   trig_fall one q13 instant delay={d13}
+xinstant14 q13   trig_fall one q14 instant delay={d14}
+xinstant15 q14   trig_fall one q15 instant delay={d15}
+xinstant16 q15   trig_fall one q16 instant delay={d16}
 
 * readout flush, 2.2 ns after the last instant and 1.5 ns apart
 .model flush1 d_buffer (rise_delay=2.2n fall_delay=2.2n)

@@ -25,7 +25,7 @@ CROSSINGS_RUNS := \
 
 CROSSINGS_LOGS := $(patsubst %,$(CROSSINGS_OUT)/%.log,$(filter-out $(CROSSINGS_SKIP),$(CROSSINGS_RUNS)))
 
-.PHONY: crossings crossings-force
+.PHONY: crossings crossings-force test-crossings
 
 # =============================================================================
 # Runs
@@ -51,3 +51,12 @@ $(CROSSINGS_OUT)/%.log: crossings-force cosim layout
 	echo "== $* done"
 
 crossings-force:
+
+# =============================================================================
+# Tests
+# =============================================================================
+
+test-crossings:
+	$(TCLSH) tests/crossings_summary_test.tcl
+
+test: test-crossings

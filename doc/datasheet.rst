@@ -333,23 +333,27 @@ b2217f0), with up to eight runs sharing the 8-core machine. It includes
 signoff's own extraction and set-up, about 2 s a run. The mc figures are
 for one sample, the mean of four (189 and 216 s).
 
-=======  =======  ========  =========  =========  ==============================
-Bench    tt       slow_hot  slow_cold  fast_cold  Runs in make test
-=======  =======  ========  =========  =========  ==============================
-ramp     453 s    400 s     402 s      506 s      4
-dc       164 s    -         -          -          1
-tune     44 s     66 s      66 s       34 s       4
-startup  103 s    90 s      86 s       105 s      4, and 4 for the planted fault
-settle   -        35 s      34 s       -          2
-mc       -        47 s      54 s       -          20 samples at each corner
-count    53 s     71 s      67 s       35 s       4 (signoff/counter_core.toml)
-=======  =======  ========  =========  =========  ==============================
+=======  =======  ========  =========  =========  ============  ===========  ==============================
+Bench    tt       slow_hot  slow_cold  fast_cold  Sum           Plan budget  Runs in make test
+=======  =======  ========  =========  =========  ============  ===========  ==============================
+ramp     453 s    400 s     402 s      506 s      29.4 min      60 min       4
+dc       164 s    -         -          -          2.7 min       5 min        1
+tune     44 s     66 s      66 s       34 s       3.5 min       12 min       4
+startup  103 s    90 s      86 s       105 s      6.4 min       14 min       4, and 4 for the planted fault
+settle   -        35 s      34 s       -          1.2 min       8 min        2
+mc       -        47 s      54 s       -          about 34 min  30 min       20 samples at each corner
+count    53 s     71 s      67 s       35 s       3.8 min       -            4 (signoff/counter_core.toml)
+=======  =======  ========  =========  =========  ============  ===========  ==============================
 
 The whole `make test` in a clean clone (.ci/run, commit fdf2aa2, empty
 HOME, 2026-12-22) took 824 s of wall time and 90 CPU-minutes (user
 plus system) on this 8-core machine with nothing else running, against
 budgets of 30 minutes and 150 CPU-minutes. The first cut's sign-off had
-needed about 310 CPU-minutes.
+needed about 310 CPU-minutes. Every bench is inside the plan's budget
+(phedgecount architecture, section 9) except mc, about 4 CPU-minutes over its 30. On a
+2-core machine of the same kind the 90 CPU-minutes would take about 45
+minutes plus the longest single run (a ramp, about 8 minutes), inside CI's
+120-minute limit; no run on a 2-core machine was made.
 
 8 Porting notes
 ---------------

@@ -9,6 +9,7 @@ CORNERS := tt slow_hot slow_cold fast_cold
 include mk/logic.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/flow.mk
 
 .PHONY: sim-typ corners mc-core crossings test signoff layout model-check logic pnr datasheet
 
@@ -53,6 +54,6 @@ logic: test-logic
 # Not built yet
 # =============================================================================
 
-model-check pnr datasheet:
+model-check datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"
 	@false

@@ -69,10 +69,16 @@ second runs the tests and the whole sign-off.
 The project needs ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, Icarus
 Verilog 13 with its ngspice co-simulation library, Magic (make layout),
 KLayout (make layout-figure), gnuplot (doc/figures/tuning.tcl), Tcl 8.6, GNU
-make and `signoff`, the sign-off command of this workplace. The last line that
-`signoff run` prints is its verdict, and only SIGNOFF PASS is signed off.
+make, GNU time and `signoff`, the sign-off command of this workplace. The last
+line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed
+off.
 SIGNOFF OPEN means that every failing item stands in signoff/pending, which
 `make test` prints after the run.
+
+The readout's flow bench and `make pnr` run OpenROAD-flow-scripts from
+FLOW_HOME with its ihp-sg13g2 platform, OpenROAD, Yosys with its built-in
+slang front end, and KLayout for the final GDS. One run takes about 2 minutes
+and 3.2 CPU-minutes on two cores.
 
 ## Layout of the repository
 
@@ -83,7 +89,8 @@ SIGNOFF OPEN means that every failing item stands in signoff/pending, which
 | benches/   | ngspice benches and their Tcl measurements |
 | signoff/   | sign-off configurations (slice, counter core, crossings), the locked limits and the open items |
 | layout/    | Magic script that draws the counter core |
-| mk/        | make fragments: logic, layout, crossing corners |
+| flow/      | OpenROAD flow configuration, SDC and run script of the readout |
+| mk/        | make fragments: logic, layout, crossing corners, flow |
 | tests/     | tests of the measurement code and the readout, planted faults |
 | doc/       | datasheet draft, design review, failures, figures |
 
@@ -99,4 +106,5 @@ SIGNOFF OPEN means that every failing item stands in signoff/pending, which
 | layout        | draws the counter core with Magic (build/layout/counter_core.gds) |
 | layout-figure | redraws doc/figures/layout.png from that GDS |
 | crossings     | settle, startup, tune, count and mc at the crossing corners, outside CI (`make -j 3 crossings`) |
-| model-check, pnr, datasheet | not built yet |
+| pnr           | readout through the kit's stock OpenROAD flow into build/flow, then its figures |
+| model-check, datasheet | not built yet |

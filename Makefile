@@ -3,6 +3,7 @@
 # =============================================================================
 
 SIGNOFF ?= signoff
+PYTHON  ?= python3
 CONFIG  := signoff/phedgecount.toml
 CORNERS := tt slow_hot slow_cold fast_cold
 
@@ -10,7 +11,7 @@ include mk/logic.mk
 include mk/layout.mk
 include mk/crossings.mk
 
-.PHONY: sim-typ corners mc-core crossings test signoff layout model-check logic pnr datasheet
+.PHONY: sim-typ corners mc-core crossings test test-sndr signoff layout model-check logic pnr datasheet
 
 # =============================================================================
 # Simulation
@@ -45,7 +46,12 @@ signoff: cosim layout
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: test-measure test-logic signoff
+test: test-measure test-logic test-sndr signoff
+
+# numpy's OpenBLAS starts a thread a core at import, and the tests need one.
+test-sndr:
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 \
+	    $(PYTHON) -m pytest -q -p no:cacheprovider tests/test_sndr.py
 
 logic: test-logic
 

@@ -69,10 +69,11 @@ second runs the tests and the whole sign-off.
 The project needs ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, Icarus
 Verilog 13 with its ngspice co-simulation library, Magic (make layout),
 KLayout (make layout-figure), gnuplot (doc/figures/tuning.tcl), Tcl 8.6, GNU
-make and `signoff`, the sign-off command of this workplace. The last line that
-`signoff run` prints is its verdict, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that every failing item stands in signoff/pending, which
-`make test` prints after the run.
+make, Python 3 with numpy 2.4.6 and pytest 9.2.0 (the SNDR measurement
+benches/sndr.py and its tests) and `signoff`, the sign-off command of this
+workplace. The last line that `signoff run` prints is its verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
+in signoff/pending, which `make test` prints after the run.
 
 ## Layout of the repository
 
@@ -94,7 +95,8 @@ SIGNOFF OPEN means that every failing item stands in signoff/pending, which
 | sim-typ       | ramp bench at tt |
 | corners       | ramp and tune benches at every corner |
 | mc-core       | mismatch runs of the coarse counter decisions |
-| test          | measurement and count tests, readout testbench, then `signoff run` of both configurations |
+| test          | measurement and count tests, readout testbench, SNDR tests, then `signoff run` of both configurations |
+| test-sndr     | pytest tests of the SNDR measurement |
 | logic         | readout testbench in Icarus |
 | layout        | draws the counter core with Magic (build/layout/counter_core.gds) |
 | layout-figure | redraws doc/figures/layout.png from that GDS |

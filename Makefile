@@ -10,6 +10,7 @@ CORNERS := tt slow_hot slow_cold fast_cold
 include mk/logic.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/datasheet.mk
 
 .PHONY: sim-typ corners mc-core crossings test test-sndr signoff layout model-check logic pnr datasheet
 
@@ -59,6 +60,6 @@ logic: test-logic
 # Not built yet
 # =============================================================================
 
-model-check pnr datasheet:
+model-check pnr:
 	@echo "make $@: not built yet (see signoff/pending)"
 	@false

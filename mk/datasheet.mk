@@ -1,0 +1,33 @@
+# =============================================================================
+# datasheet.mk   Datasheet figures from a sign-off run folder
+# =============================================================================
+
+TCLSH         ?= tclsh
+RUN           ?= build/signoff/phedgecount
+RAMP_CORNER   ?= tt
+SETTLE_CORNER ?= slow_hot
+SPECTRUM      ?= $(RUN)/spec/model/tt/spectrum.dat
+FIGURE_DIR    ?= doc/figures
+
+.PHONY: figure-tuning figure-ramp figure-settle figure-spectrum
+
+# =============================================================================
+# Figures
+# =============================================================================
+
+# Every figure is drawn again from RUN, and a missing bench folder stops make.
+datasheet: figure-tuning figure-ramp figure-settle figure-spectrum
+
+figure-tuning:
+	$(TCLSH) doc/figures/tuning.tcl $(RUN)/spec/tune $(FIGURE_DIR)/tuning.png
+
+figure-ramp:
+	$(TCLSH) doc/figures/ramp_codes.tcl $(RUN)/spec/ramp/$(RAMP_CORNER) $(FIGURE_DIR)/ramp_codes.png
+
+figure-settle:
+	$(TCLSH) doc/figures/settle_wave.tcl $(RUN)/spec/settle/$(SETTLE_CORNER) $(FIGURE_DIR)/settle_wave.png
+
+# SPECTRUM is a file written by benches/sndr.py --spectrum. The default is
+# where the model bench is to leave it at tt.
+figure-spectrum:
+	$(TCLSH) doc/figures/spectrum.tcl $(SPECTRUM) $(FIGURE_DIR)/spectrum.png

@@ -101,4 +101,5 @@ in signoff/pending, which `make test` prints after the run.
 | layout        | draws the counter core with Magic (build/layout/counter_core.gds) |
 | layout-figure | redraws doc/figures/layout.png from that GDS |
 | crossings     | settle, startup, tune, count and mc at the crossing corners, outside CI (`make -j 3 crossings`) |
-| model-check, pnr, datasheet | not built yet |
+| datasheet     | redraws the tuning, ramp, settle and spectrum figures in doc/figures from a sign-off run folder (`RUN`, default build/signoff/phedgecount); the spectrum needs the model, so it fails until the model is built |
+| model-check, pnr | not built yet |

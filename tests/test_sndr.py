@@ -32,7 +32,7 @@ def tone(cycles, amplitude=AMPLITUDE, phase=0.3, length=LENGTH):
     return amplitude * np.sin(2 * np.pi * cycles * n / length + phase)
 
 
-# Noise variance that gives the wanted SNDR for a -1 dBFS tone. White noise
+# Noise deviation that gives the wanted SNDR for a -1 dBFS tone. White noise
 # spreads evenly over the LENGTH / 2 bins, and the band holds BAND_BINS - 1
 # of them besides the tone.
 def noise_sigma(sndr_db, amplitude=AMPLITUDE):

@@ -1,5 +1,5 @@
 # =============================================================================
-# logic.mk   Readout co-simulation object and logic tests
+# logic.mk   Readout co-simulation object, slice model and logic tests
 # =============================================================================
 
 IVERILOG ?= iverilog
@@ -9,9 +9,10 @@ TCLSH    ?= tclsh
 READOUT_RTL := rtl/readout.sv
 COSIM_RTL   := rtl/readout_cosim.sv $(READOUT_RTL)
 COSIM_OBJ   := build/cosim/readout_cosim
-LOGIC_TB    := build/logic/readout_tb
+MODEL_RTL   := model/model_tb.sv model/pair_model.sv model/slice_model.sv $(READOUT_RTL)
+MODEL_OBJ   := build/model/model_tb
 
-.PHONY: cosim test-logic test-measure
+.PHONY: cosim model-tb logic test-logic test-measure
 
 # =============================================================================
 # Co-simulation object
@@ -25,15 +26,26 @@ $(COSIM_OBJ): $(COSIM_RTL)
 	$(IVERILOG) -g2012 -o $@ $(COSIM_RTL)
 
 # =============================================================================
+# Slice model
+# =============================================================================
+
+# Run as $(VVP) -n $(MODEL_OBJ) +params=FILE +mode=agreement|tone +out=FILE
+model-tb: $(MODEL_OBJ)
+
+$(MODEL_OBJ): $(MODEL_RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -o $@ $(MODEL_RTL)
+
+# =============================================================================
 # Tests
 # =============================================================================
 
-$(LOGIC_TB): tests/readout_tb.sv $(READOUT_RTL)
-	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -o $@ tests/readout_tb.sv $(READOUT_RTL)
+logic:
+	$(TCLSH) benches/logic.tcl -dir build/logic/bench
 
-test-logic: $(LOGIC_TB)
-	$(VVP) -n $(LOGIC_TB)
+# The logic bench on the clean readout, its own failing cases and the model's
+test-logic:
+	$(TCLSH) tests/logic_test.tcl
 
 test-measure:
 	$(TCLSH) tests/measure_test.tcl

@@ -47,7 +47,7 @@ reason.
 | fvco_wrap, f at -0.1 V (project row) | 1.85 GHz | 1.711 GHz | fast_cold | met |
 | core_count, drawn core's count from power-up (counter_core) | 0 | 0 errors | every corner | met, extracted |
 | model_agreement, model_sndr | 2%, 62 dB | - | - | open, model not built |
-| logic_bench, logic_reset | 0, 0 | - | - | open, model bench not built |
+| logic_bench, logic_reset | 0, 0 | 0 failures, 0 bits | tt | met, signoff sim only |
 | flow_setup, flow_hold, flow_violations, flow_period, flow_derate | - | - | - | open, flow not built |
 
 The crossing corners (`make crossings`, doc/crossings.rst) meet every row;
@@ -80,11 +80,12 @@ SIGNOFF OPEN means that every failing item stands in signoff/pending, which
 |------------|---------|
 | spice/     | one SPICE subcircuit a block |
 | rtl/       | readout logic and its co-simulation wrapper |
+| model/     | real-number slice model, its pair and its testbench (Icarus) |
 | benches/   | ngspice benches and their Tcl measurements |
 | signoff/   | sign-off configurations (slice, counter core, crossings), the locked limits and the open items |
 | layout/    | Magic script that draws the counter core |
 | mk/        | make fragments: logic, layout, crossing corners |
-| tests/     | tests of the measurement code and the readout, planted faults |
+| tests/     | tests of the measurement code, the logic bench and the model, planted faults |
 | doc/       | datasheet draft, design review, failures, figures |
 
 ## Make targets
@@ -94,8 +95,9 @@ SIGNOFF OPEN means that every failing item stands in signoff/pending, which
 | sim-typ       | ramp bench at tt |
 | corners       | ramp and tune benches at every corner |
 | mc-core       | mismatch runs of the coarse counter decisions |
-| test          | measurement and count tests, readout testbench, then `signoff run` of both configurations |
-| logic         | readout testbench in Icarus |
+| test          | measurement and count tests, logic bench and model tests, then `signoff run` of both configurations |
+| logic         | logic bench: readout around the slice model in Icarus, with the reset test |
+| model-tb      | compiles the model testbench (build/model/model_tb) |
 | layout        | draws the counter core with Magic (build/layout/counter_core.gds) |
 | layout-figure | redraws doc/figures/layout.png from that GDS |
 | crossings     | settle, startup, tune, count and mc at the crossing corners, outside CI (`make -j 3 crossings`) |

@@ -270,7 +270,7 @@ module model_tb;
         end
         else
             $fatal(1, "model_tb: unknown mode %s", mode);
-        $finish;
+        $finish(0);
     end
 
 endmodule

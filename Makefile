@@ -55,8 +55,6 @@ test-sndr:
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 \
 	    $(PYTHON) -m pytest -q -p no:cacheprovider tests/test_sndr.py
 
-logic: test-logic
-
 # =============================================================================
 # Not built yet
 # =============================================================================

@@ -56,9 +56,10 @@ test-sndr:
 	    $(PYTHON) -m pytest -q -p no:cacheprovider tests/test_sndr.py
 
 # =============================================================================
-# Not built yet
+# Model
 # =============================================================================
 
-model-check:
-	@echo "make $@: not built yet (see signoff/pending)"
-	@false
+# The model bench at tt: tune steps, .noise, the slice at three inputs, then
+# the model and its SNDR (about 5 CPU minutes)
+model-check: cosim layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt

@@ -287,3 +287,22 @@ passives, -40 C and -0.1 V input. The falling stacks also went from 1.1 to
 and 1.7 um gave 0.3879 and 0.3891 T on the first extraction). The settle
 bench then gives 0.10 and 0.02 periods at slow_cold and slow_hot and
 0.3370 and 0.3501 T, extracted, and the core grew to 56.40 x 53.97 um.
+
+22. Model's tuning curve bent by the ring's own start
+-----------------------------------------------------
+
+The first cut of the model bench measured its first tune level (0 V) from
+3 ns, while the ring was still starting from its initial condition. At
+slow_hot the second half of that window ran 3190 ppm faster than the first,
+so f(0 V) read about 1600 ppm low. No fit order up to 8 brought the worst
+residual under 69 ppm, the fit of order 8 was taken, and the model read
+64.25 dB at slow_hot. The run then stopped, because the fit one order above
+(9) was beyond the model's highest order.
+
+Fix: the first level holds 12 ns longer and is measured from 15 ns. Every
+other level settles in 3 ns (the two halves of each window agree within
+3 ppm). The fit order is now at most 7, so the order above stays within
+the model. At slow_hot the fit of order 4 then leaves 35 ppm worst
+residual (0.3 ppm at order 7), and the model reads 73.92 dB, 74.21 dB one
+order below and 73.06 dB one order above (signoff sim, model bench at
+slow_hot).

@@ -6,7 +6,7 @@ TCLSH         ?= tclsh
 RUN           ?= build/signoff/phedgecount
 RAMP_CORNER   ?= tt
 SETTLE_CORNER ?= slow_hot
-SPECTRUM      ?= $(RUN)/spec/model/tt/spectrum.dat
+SPECTRUM      ?= $(RUN)/spec/model/slow_cold/spectrum.dat
 FIGURE_DIR    ?= doc/figures
 
 .PHONY: figure-tuning figure-ramp figure-settle figure-spectrum
@@ -28,6 +28,6 @@ figure-settle:
 	$(TCLSH) doc/figures/settle_wave.tcl $(RUN)/spec/settle/$(SETTLE_CORNER) $(FIGURE_DIR)/settle_wave.png
 
 # SPECTRUM is a file written by benches/sndr.py --spectrum. The default is
-# where the model bench is to leave it at tt.
+# the model bench's at slow_cold, the corner of the lowest SNDR.
 figure-spectrum:
 	$(TCLSH) doc/figures/spectrum.tcl $(SPECTRUM) $(FIGURE_DIR)/spectrum.png

@@ -1,0 +1,257 @@
+# =============================================================================
+# model.tcl   Model bench: block simulations, model runs and SNDR
+# =============================================================================
+
+source [file join [file dirname [info script]] model_measure.tcl]
+source [file join [file dirname [info script]] slice_codes.tcl]
+
+set root    [pwd]
+set folder  $env(SIGNOFF_DIR)
+set corner  $env(SIGNOFF_CORNER)
+set vdd     $env(SIGNOFF_VDD)
+set header  $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+
+# Fit settings
+# The floor is the accuracy of one tune step. Order top leaves the model's
+# highest order, 8, for the fit one order above.
+set floor   1e-4
+set top     7
+set agree   {0.1 0.4 0.7}
+set codes_a_level 6
+
+# =============================================================================
+# Simulation
+# =============================================================================
+
+# A deck is the corner's header and cells, any parameters, and a body from
+# benches/. A run that ngspice fails or flags stops the bench.
+proc simulate {name body {parameters {}}} {
+    global root folder corner header netlist
+    set text [string map [list {$ROOT} $root] [read [set channel [open [file join $root $body]]]]]
+    close $channel
+    set deck [file join $folder $name.sp]
+    set channel [open $deck w]
+    puts $channel "* model bench: $name at $corner"
+    puts $channel ".include \"$header\""
+    puts $channel ".include \"$netlist\""
+    foreach {key value} $parameters {
+        puts $channel ".param $key=$value"
+    }
+    puts $channel $text
+    puts $channel ".end"
+    close $channel
+
+    set log [file join $folder $name.log]
+    if {[catch {exec -ignorestderr ngspice -b $deck > $log 2>@1} message]} {
+        puts "ngspice failed on $name: $message"
+        exit 1
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    foreach pattern {{^\s*(Error|ERROR|Fatal)\b} {Timestep too small} {simulation\(s\) aborted} {no such command}} {
+        if {[regexp -line -- $pattern $text line]} {
+            puts "ngspice on $name: $line"
+            exit 1
+        }
+    }
+    return $text
+}
+
+proc logged {text name} {
+    if {![regexp -line -- "^\\s*$name\\s*=\\s*(\\S+)" $text -> value] || ![measure::IsNumber $value]} {
+        puts "no $name in the log: no figure"
+        exit 1
+    }
+    return $value
+}
+
+proc label {v} {
+    string map {. p - m} [format %.2f $v]
+}
+
+cd $folder
+
+# =============================================================================
+# Tuning curve
+# =============================================================================
+
+simulate model_tune benches/model_tune.sp
+set table [measure::read_table model_tune]
+set times [measure::column $table time]
+set p [lmap k {0 1 2 3 4 5 6 7} {measure::column $table v(p$k)}]
+set n [lmap k {0 1 2 3 4 5 6 7} {measure::column $table v(n$k)}]
+set phase0 [measure::difference [lindex $p 0] [lindex $n 0]]
+
+set check [measure::ring_check $times $p $n 5e-9 [lindex $times end] 100]
+puts "tune ring: [dict get $check cycles] cycles, [dict get $check bad_cycles] bad"
+if {[dict get $check bad_cycles] > 0} {
+    puts "ring out of fundamental order or stopped: no figure"
+    exit 0
+}
+
+set levels [model::levels $times [measure::column $table v(src)] 10e-9]
+if {[llength $levels] != 17} {
+    puts "[llength $levels] input levels in the tune run, 17 expected: no figure"
+    exit 1
+}
+set us {}
+set curve {}
+# The ring starts in the first level, which is measured from 15 ns on.
+foreach level $levels settle [concat 15e-9 [lrepeat 16 3e-9]] {
+    lassign $level v t0 t1
+    set t0 [expr {$t0 + $settle}]
+    set f [expr {[model::frequency $times $phase0 $t0 $t1 3] / 1e9}]
+    lappend us [model::normalised $v]
+    lappend curve $f
+    puts [format "f_%s_ghz = %.6f" [label $v] $f]
+    if {abs($v - 0.4) < 1e-6} {
+        set vtune [measure::time_average $times [measure::column $table v(vtune)] $t0 $t1]
+        set slope [model::edge_slope $times $phase0 $t0 $t1]
+    }
+}
+
+# residual of each order, and the order taken
+for {set order 1} {$order <= $top} {incr order} {
+    set worst [model::residual $us $curve [model::fit $us $curve $order]]
+    puts [format "fit order %d: worst residual %.2f ppm" $order [expr {$worst * 1e6}]]
+}
+lassign [model::choose_order $us $curve $floor $top] order worst
+puts "curve_order = $order"
+puts [format "curve_residual_ppm = %.2f" [expr {$worst * 1e6}]]
+
+# =============================================================================
+# Jitter estimate
+# =============================================================================
+
+set text [simulate model_noise benches/model_noise.sp [list vtune_v [format %.6f $vtune]]]
+set noise [logged $text onoise_total]
+set jitter [model::period_jitter $noise $slope 16]
+puts [format "vtune_mid_v = %.4f" $vtune]
+puts [format "vswitch_v = %.4f" [logged $text vswitch]]
+puts [format "cell_noise_uv = %.1f" [expr {$noise * 1e6}]]
+puts [format "edge_slope_v_per_ns = %.3f" [expr {$slope * 1e-9}]]
+puts "period jitter below is an estimate from .noise of one cell, 16 edges a period as a random walk"
+puts [format "jitter_estimate_fs = %.1f" [expr {$jitter * 1e15}]]
+
+# =============================================================================
+# Transistor slice at three inputs
+# =============================================================================
+
+simulate model_slice benches/model_slice.sp
+set table [measure::read_table model_slice]
+set times [measure::column $table time]
+if {![slice_ring_ok $table 10e-9 [lindex $times end] 20]} {
+    puts "ring out of fundamental order or stopped: no figure"
+    exit 0
+}
+lassign [slice_codes $table $vdd 0.0 [lindex $times end]] codes instants
+
+set transistor {}
+set windows {}
+foreach level [model::levels $times [measure::column $table v(src)] 20e-9] {
+    lassign $level v t0 t1
+    set t0 [expr {$t0 + 10e-9}]
+    lappend windows [list $t0 $t1]
+    set taken [lmap code $codes pair $instants {
+        if {[lindex $pair 0] < $t0 || [lindex $pair 1] > $t1} continue
+        set code
+    }]
+    if {[llength $taken] != $codes_a_level} {
+        puts "[llength $taken] codes at [format %.2f $v] V, $codes_a_level expected: no figure"
+        exit 1
+    }
+    puts "codes at [format %.2f $v] V: [join $taken { }]"
+    dict set transistor [format %.2f $v] [measure::mean $taken]
+    puts [format "transistor_code_%s = %.4f" [label $v] [measure::mean $taken]]
+}
+if {[dict keys $transistor] ne [lmap v $agree {format %.2f $v}]} {
+    puts "slice inputs [dict keys $transistor], $agree expected: no figure"
+    exit 1
+}
+
+# counter delays and the amplifiers' decision time
+set level [expr {$vdd / 2.0}]
+set phase0 [measure::difference [measure::column $table v(xs.p0)] [measure::column $table v(xs.n0)]]
+set first {}
+foreach half {a b} {
+    lappend first {*}[lrange [model::delays $times $phase0 0.0 [measure::column $table v(xs.q${half}1)] $level $windows] 0 0]
+}
+set bit1 [measure::mean $first]
+set later {}
+foreach bit {2 3 4} {
+    set enable [measure::column $table v(xs.qb[expr {$bit - 1}])]
+    foreach half {a b} {
+        lappend later [lindex [model::delays $times $enable $level [measure::column $table v(xs.q$half$bit)] $level $windows] 0]
+    }
+}
+set bit [measure::mean $later]
+set pin [measure::column $table v(xs.xbank.clk0)]
+set resolve [measure::worst [lmap k {0 1 2 3 4 5 6 7} {
+    lindex [model::delays $times $pin $level [measure::column $table v(f$k)] $level $windows] 1
+}] max]
+puts [format "bit1_delay_ps = %.1f" [expr {$bit1 * 1e12}]]
+puts [format "bit_delay_ps = %.1f" [expr {$bit * 1e12}]]
+puts [format "resolve_ps = %.1f" [expr {$resolve * 1e12}]]
+
+# =============================================================================
+# Model
+# =============================================================================
+
+proc parameters {name coefficients} {
+    global jitter bit1 bit resolve agree
+    set channel [open $name w]
+    puts $channel "# slice model parameters, written by benches/model.tcl"
+    puts $channel "curve         [join [lmap c $coefficients {format %.12e $c}] { }]"
+    puts $channel [format "jitter_fs     %.3f" [expr {$jitter * 1e15}]]
+    puts $channel [format "bit1_delay_ps %.3f" [expr {$bit1 * 1e12}]]
+    puts $channel [format "bit_delay_ps  %.3f" [expr {$bit * 1e12}]]
+    puts $channel [format "resolve_ps    %.3f" [expr {$resolve * 1e12}]]
+    puts $channel "aperture_ps   0"
+    puts $channel "agree         [join $agree { }]"
+    close $channel
+}
+
+proc run_model {arguments} {
+    if {[catch {exec -ignorestderr vvp -n model_tb {*}$arguments 2>@1} text]} {
+        puts "model run failed: $text"
+        exit 1
+    }
+    return $text
+}
+
+set sources [concat [lsort [glob [file join $root model *.sv]]] [list [file join $root rtl readout.sv]]]
+if {[catch {exec iverilog -g2012 -o model_tb -s model_tb {*}$sources 2>@1} message]} {
+    puts "model does not compile: $message"
+    exit 1
+}
+
+set orders [list $order [expr {$order - 1}] [expr {$order + 1}]]
+foreach fit_order $orders {
+    parameters params_$fit_order [model::fit $us $curve $fit_order]
+}
+
+# agreement with the transistors
+set text [run_model [list +params=params_$order +mode=agreement]]
+set model {}
+foreach v $agree {
+    dict set model [format %.2f $v] [logged $text model_code_[label $v]]
+}
+puts [format "code_error_pct = %.3f" [model::code_error_pct $transistor $model]]
+
+# SNDR at the order taken, one less and one more
+foreach fit_order $orders name {sndr_db sndr_db_order_less sndr_db_order_more} {
+    set text [run_model [list +params=params_$fit_order +mode=tone +out=record_$fit_order]]
+    foreach line [split $text \n] {
+        puts "order $fit_order model: $line"
+    }
+    set spectrum [expr {$fit_order == $order ? "spectrum.dat" : "spectrum_$fit_order.dat"}]
+    if {[catch {exec python3 [file join $root benches sndr.py] record_$fit_order \
+                    --fs 125e6 --bin 31 --band 2e6 --spectrum $spectrum 2>@1} result]} {
+        puts "SNDR of the order-$fit_order record failed: $result"
+        exit 1
+    }
+    puts "order $fit_order: $result"
+    puts [format "%s = %.2f" $name [logged $result sndr_db]]
+}

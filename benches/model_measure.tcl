@@ -1,0 +1,195 @@
+# =============================================================================
+# model_measure.tcl   Tuning curve, jitter and delays for the slice model
+# =============================================================================
+
+source [file join [file dirname [info script]] measure.tcl]
+package require math::linearalgebra
+
+namespace eval model {}
+
+# =============================================================================
+# Tuning curve
+# =============================================================================
+
+# Levels of a stepped source: {level t_start t_end} for each stretch where it
+# holds within 1 uV for at least least seconds
+proc model::levels {times values least} {
+    measure::Series levels $times $values
+    set result {}
+    set start [lindex $times 0]
+    set level [lindex $values 0]
+    set last $start
+    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+        if {abs($v - $level) > 1e-6} {
+            if {$last - $start >= $least} {
+                lappend result [list $level $start $last]
+            }
+            set start $t
+            set level $v
+        }
+        set last $t
+    }
+    set t [lindex $times end]
+    if {$t - $start >= $least} {
+        lappend result [list $level $start $t]
+    }
+    return $result
+}
+
+# Mean frequency over whole cycles between the first and last rising
+# crossing of a differential phase inside [t0, t1]
+proc model::frequency {times phase t0 t1 least} {
+    set rises {}
+    foreach t [measure::crossings $times $phase 0.0 rise] {
+        if {$t >= $t0 && $t <= $t1} {
+            lappend rises $t
+        }
+    }
+    set cycles [expr {[llength $rises] - 1}]
+    if {$cycles < $least} {
+        measure::Fail frequency "[llength $rises] rising crossings, so [expr {max($cycles, 0)}] whole cycles, in [measure::Nanoseconds $t0] to [measure::Nanoseconds $t1], $least needed"
+    }
+    expr {$cycles / ([lindex $rises end] - [lindex $rises 0])}
+}
+
+# Normalised input u = (v - 0.4) / 0.4, so the full scale is -1 to 1
+proc model::normalised {v} {
+    expr {($v - 0.4) / 0.4}
+}
+
+# Least-squares polynomial of the given order; coefficients c0 .. cN
+proc model::fit {us values order} {
+    measure::Numbers fit inputs $us 1
+    measure::Numbers fit values $values 1
+    if {[llength $us] != [llength $values]} {
+        measure::Fail fit "[llength $us] inputs against [llength $values] values"
+    }
+    if {![string is integer -strict $order] || $order < 0 || $order >= [llength $us]} {
+        measure::Fail fit "order \"$order\" needs between 0 and [expr {[llength $us] - 1}]"
+    }
+    set rows {}
+    foreach u $us {
+        set row {}
+        for {set k 0} {$k <= $order} {incr k} {
+            lappend row [expr {$u ** $k}]
+        }
+        lappend rows $row
+    }
+    math::linearalgebra::leastSquaresSVD $rows $values
+}
+
+proc model::evaluate {coefficients u} {
+    set sum 0.0
+    foreach c [lreverse $coefficients] {
+        set sum [expr {$sum * $u + $c}]
+    }
+    return $sum
+}
+
+# Worst residual of a fit, relative to the value
+proc model::residual {us values coefficients} {
+    set worst 0.0
+    foreach u $us value $values {
+        set error [expr {abs([evaluate $coefficients $u] / $value - 1.0)}]
+        if {$error > $worst} {
+            set worst $error
+        }
+    }
+    return $worst
+}
+
+# Lowest order from 1 up to top whose worst relative residual is within
+# floor; top itself where none is. Returns {order residual}.
+proc model::choose_order {us values floor top} {
+    for {set order 1} {$order <= $top} {incr order} {
+        set worst [residual $us $values [fit $us $values $order]]
+        if {$worst <= $floor || $order == $top} {
+            return [list $order $worst]
+        }
+    }
+}
+
+# =============================================================================
+# Jitter and delays
+# =============================================================================
+
+# Mean absolute slope of a differential phase at its zero crossings in
+# [t0, t1], in V/s, from the two points that bracket each crossing
+proc model::edge_slope {times phase t0 t1} {
+    measure::Series edge_slope $times $phase
+    set slopes {}
+    foreach ta [lrange $times 0 end-1] tb [lrange $times 1 end] \
+            va [lrange $phase 0 end-1] vb [lrange $phase 1 end] {
+        if {$ta < $t0 || $tb > $t1 || ($va < 0.0) == ($vb < 0.0) || $tb == $ta} {
+            continue
+        }
+        lappend slopes [expr {abs($vb - $va) / ($tb - $ta)}]
+    }
+    if {[llength $slopes] < 2} {
+        measure::Fail edge_slope "[llength $slopes] crossings in [measure::Nanoseconds $t0] to [measure::Nanoseconds $t1], two needed"
+    }
+    measure::mean $slopes
+}
+
+# Rms period jitter of a ring of stages edges a period from the rms noise
+# of one cell's output and its edge slope. The edges add as a random walk.
+proc model::period_jitter {noise slope edges} {
+    measure::Positive period_jitter noise $noise
+    measure::Positive period_jitter slope $slope
+    measure::Positive period_jitter edges $edges
+    expr {sqrt($edges) * $noise / $slope}
+}
+
+# Mean delay from each crossing of a node to the last crossing of its
+# reference before it, for crossings inside the windows ({t0 t1} pairs).
+# Returns {mean worst count}.
+proc model::delays {times reference reference_level node node_level windows} {
+    set references [measure::crossings $times $reference $reference_level both]
+    set found {}
+    foreach t [measure::crossings $times $node $node_level both] {
+        set inside 0
+        foreach window $windows {
+            lassign $window t0 t1
+            if {$t >= $t0 && $t <= $t1} {
+                set inside 1
+            }
+        }
+        if {!$inside} {
+            continue
+        }
+        set before {}
+        foreach r $references {
+            if {$r > $t} {
+                break
+            }
+            set before $r
+        }
+        if {$before ne {}} {
+            lappend found [expr {$t - $before}]
+        }
+    }
+    if {[llength $found] == 0} {
+        measure::Fail delays "no crossing of the node inside the windows"
+    }
+    list [measure::mean $found] [measure::worst $found max] [llength $found]
+}
+
+# Worst relative error of the model's mean codes against the transistors',
+# in percent. Both are dicts keyed by input.
+proc model::code_error_pct {transistor model} {
+    if {[dict size $transistor] == 0} {
+        measure::Fail code_error_pct "no transistor codes"
+    }
+    set worst 0.0
+    dict for {input code} $transistor {
+        if {![dict exists $model $input]} {
+            measure::Fail code_error_pct "no model code at $input V"
+        }
+        measure::Positive code_error_pct "transistor code at $input V" $code
+        set error [expr {100.0 * abs([dict get $model $input] / $code - 1.0)}]
+        if {$error > $worst} {
+            set worst $error
+        }
+    }
+    return $worst
+}

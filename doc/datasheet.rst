@@ -1,9 +1,10 @@
 phedgecount: coarse-fine VCO-ADC slice, IHP SG13G2
 ==================================================
 
-Datasheet draft. Every figure names the bench, corner and run that made it.
-The counter core is drawn and every bench that contains it simulates its
-extracted netlist; every other block is simulated on its schematic with
+Every figure names the bench, corner and run that made it, and whether it
+comes from the schematic, the extracted counter core or the model. The
+counter core is drawn and every bench that contains it simulates its
+extracted netlist. Every other block is simulated on its schematic with
 estimated wire loads.
 
 1 Design
@@ -121,7 +122,7 @@ tune_net       Rconn and Rgnd, rppd                              -
 delay_cell     main, feed-forward and latch pairs, L 0.15 um     -
 start_aid      stopped-ring detector and kicker on phase 3       -
 ring8          eight cells crossed at the loop end, dummy loads  0.50 mW
-counter_core   buffer and double counter, drawn (section 6)      0.25 mW
+counter_core   buffer and double counter, drawn (section 8)      0.25 mW
 cc_buffer      NMOS inputs, cross-coupled PMOS load              (in core)
 gated_latch    gated NAND latch with pull-down stacks            (in core)
 counter4       double connected counter of eight latches         (in core)
@@ -139,11 +140,14 @@ so bit 1's route is the shortest.
 ---------
 
 The figures below come from the `signoff run` of both configurations that
-`make test` made in a clean clone of commit fdf2aa2 on 2026-12-22 (.ci/run,
-section 7), with the counter core extracted. Each bench ran at each corner
-that its rows name, mc with 20 mismatch samples a corner. signoff/phedgecount
-ended SIGNOFF OPEN, with only the rows of signoff/pending failing, and
-signoff/counter_core ended SIGNOFF PASS.
+`make test` made in a clean clone of commit eda4a43 on 2026-12-22 (.ci/run,
+section 9), with the counter core extracted. Each bench ran at each corner
+that its rows name, mc with 20 mismatch samples a corner. Both
+signoff/phedgecount and signoff/counter_core ended SIGNOFF PASS, with every
+row met and the four planted faults caught. The figures of this section
+equal those of the earlier run at commit fdf2aa2, before the model, logic
+and flow benches were added. The PNG figures of this datasheet (except the
+load lines) were drawn by `make datasheet` from that run's folder.
 
 The first table gives the whole-slice and ring figures by corner.
 
@@ -168,6 +172,14 @@ more than one code off the ring's own phase advance (sample errors 0), and
 the slice draws 0.627 mW from vdd (dc bench). On the first schematic core
 the same bench gave 0.513 mW; the counter's extracted wiring and its
 larger devices account for the difference.
+
+The figure below shows the ramp at tt: each code d(k) against the ring's
+own phase advance between the bench clock edges that frame it
+(doc/figures/ramp_codes.tcl). Taken at the bench clock rather than at each
+amplifier's clock pin, the advance may differ from a correct code by up to
+two codes; the slips row judges the codes themselves.
+
+.. image:: figures/ramp_codes.png
 
 The startup bench holds its input at vdd for 130 ns, 20.8 to 119 periods of
 the ring there. The ring does not stop at vdd at tt, slow_hot or fast_cold,
@@ -203,14 +215,167 @@ least hold after an old reading   232.9 ps            243.2 ps            mc
 The schematic-core line comes from `signoff sim ... settle --schematic` runs
 of 2026-12-22 on the same circuit. Extraction adds about 0.10 T, against the
 0.07 T that the plan allows, and the crossing at ss with bcs passives, -40 C
-and -0.1 V input reaches 0.3882 T (section 9). The flip is the offset of the
+and -0.1 V input reaches 0.3882 T (section 11). The flip is the offset of the
 phase-0 amplifier's clock pin from the phase-0 crossing at which its reading
 changes from the old level to the new, negative when the pin leads. The hold
 is the time from an instant that read the old phase 0 until the counter that
 its crossing toggles leaves 90% of its old level; such a sample selects that
 counter.
 
-6 Counter core layout
+The settle waveform at slow_hot, extracted core, is shown below
+(doc/figures/settle_wave.tcl): the supply ramp with the counter counting in
+step from its first periods, and one period with A1 and B1 against 0.4 T
+after their edges.
+
+.. image:: figures/settle_wave.png
+
+6 Model
+-------
+
+The model is a real-number SystemVerilog slice (model/slice_model.sv) that
+Icarus runs. Its ring position x counts edges, sixteen a period, and
+advances in steps of 1 ns by
+
+    dx = 16 f(v) dt + 16 f sigma_T sqrt(f dt) g,
+
+with f(v) = sum of c_k u^k, u = (v - 0.4 V) / 0.4 V, sigma_T the ring's rms
+period jitter and g a standard normal draw from the slice's own seed. Each
+step holds f from its start, which delays the frequency by a fixed time, a
+linear filter that adds no distortion. Phase 0 toggles where x crosses a
+multiple of 8, at the interpolated instant. The double counter of gated
+latches toggles with the counter's delays, and the sixteen sense amplifiers
+sample x and the counter bits at the clock's rising edge and resolve after
+the amplifiers' delay, so that the same rtl/readout.sv forms the codes. The
+pair (model/pair_model.sv) drives two slices at 0.4 V +/- vd/2 with seeds
+101 and 202. The difference y of their codes is corrected by
+vd = b1 y + b3 y^3, which is fitted by least squares to the pair's static
+transfer at 17 inputs from -0.8 to 0.8 V, each the mean of 256 samples.
+
+The model bench (benches/model.tcl) takes every parameter from simulations
+of the blocks at the same corner, as listed below.
+
+==================  ==============================================================
+Parameter           Source
+==================  ==============================================================
+f(v)                ring, network and loads, no clock, 17 steps of 0.05 V from 0 to
+                    0.8 V, each over 12 ns + 16 ns/V after 3 ns of settling; fitted
+                    at the lowest order (1 to 7) whose worst residual is 100 ppm or
+                    less
+sigma_T             .noise of one delay cell at its switching point, with the rail
+                    of the ring at 0.4 V input and the two cells it drives as load,
+                    integrated from 1 MHz to 200 GHz, divided by the ring's edge
+                    slope at 0.4 V; sixteen edges a period add as a random walk
+delays              whole slice at 0.1, 0.4 and 0.7 V: phase-0 crossing to bit 1,
+                    each enable to its next bit, clock pin to a fine output
+==================  ==============================================================
+
+The jitter figure is an estimate, because ngspice has no periodic noise
+analysis. The same transient of the whole slice, with the readout
+co-simulated, gives six codes at each of the three inputs, whose mean is
+the transistors' code. The model then runs at the same inputs (256 samples
+each) and, for the SNDR, takes a tone in bin 31 of 2^14 coherent samples
+(236.5 kHz) at -1 dBFS (0.713 V amplitude differential). benches/sndr.py
+takes the SNDR with numpy from the first bin to 2 MHz, without a window,
+and refuses a record that is truncated or not coherent. The SNDR is also
+given for a tuning curve fitted at one order less and one more.
+
+The figures by corner come from the model bench of the run of section 5.
+
+=============================  ==========  ==========  ==========  ==========
+Figure                         tt          slow_hot    slow_cold   fast_cold
+=============================  ==========  ==========  ==========  ==========
+f at 0 / 0.4 / 0.8 V (GHz)     1.1490      0.7728      0.7782      1.6281
+                               0.8337      0.5044      0.4458      1.2822
+                               0.5159      0.2507      0.1601      0.9236
+fit order, worst residual      4, 16 ppm   4, 35 ppm   4, 28 ppm   3, 82 ppm
+rail at 0.4 V input            0.2386 V    0.2130 V    0.2052 V    0.2784 V
+cell noise (estimate)          2286 uV     2976 uV     2699 uV     1892 uV
+edge slope (V/ns)              17.43       9.72        9.47        27.69
+period jitter (estimate)       525 fs      1225 fs     1140 fs     273 fs
+bit 1, later bits (ps)         173, 202    282, 332    271, 336    115, 130
+amplifier decision, worst      306 ps      836 ps      714 ps      163 ps
+code at 0.1 V, transistors     136.33      89.67       88.00       196.50
+code at 0.1 V, model           137.14      90.36       88.82       197.56
+code at 0.4 V, transistors     106.17      64.00       56.50       163.67
+code at 0.4 V, model           106.71      64.57       57.06       164.12
+code at 0.7 V, transistors     75.67       39.33       28.17       129.67
+code at 0.7 V, model           76.05       39.74       28.53       129.75
+code error (row: 2%)           0.592%      1.030%      1.294%      0.539%
+SNDR (row: 62 dB)              77.87 dB    73.92 dB    71.20 dB    78.64 dB
+SNDR, one order less           77.66 dB    74.21 dB    71.27 dB    78.35 dB
+SNDR, one order more           77.54 dB    73.06 dB    70.49 dB    78.78 dB
+=============================  ==========  ==========  ==========  ==========
+
+The model codes were read again from the run's own parameter files with
+model_tb in agreement mode, since the bench prints only the error. The
+model runs 0.06 to 1.3% faster than the slice, whose ring also carries the
+clocked amplifiers' kickback. Every SNDR meets the 62 dB row and the 68 dB
+stretch row. A fit order more or less moves the SNDR by 0.9 dB at most, so
+the figure is set by the circuit and not by the fit (design review finding
+25). The lowest SNDR is at slow_cold, where the curve bends most (0.778 GHz
+at 0 V against 0.160 GHz at 0.8 V). There the third and fifth harmonics
+left after the cubic correction lie at -74.9 and -76.0 dB relative to the
+tone and set the SNDR, against -85.1 and -84.4 dB at slow_hot and -97.9 dB
+or less at tt and fast_cold. Its spectrum is shown below. The noise floor
+rises toward fs/2 with the first-order shaping of the VCO's quantisation.
+
+.. image:: figures/spectrum.png
+
+A model bench run takes 3.8 to 5 CPU-minutes a corner (signoff sim runs
+of 2026-12-22: 234 s at slow_hot and 230 s at slow_cold). Most of it is the
+slice's transient (166 s at tt) and the tune steps (73 s at tt, ngspice
+run directly on the bench's decks); each of the three model runs in Icarus
+takes about 9 s.
+
+7 Readout
+---------
+
+The readout logic (rtl/readout.sv) registers the sixteen decisions at the
+rising edge, forms s = 16C + F with a population count for F and the mux
+chain for C, and outputs d(k) = s(k) - s(k-1) modulo 256 two clocks after
+the sample. A synchronous active-low reset clears every register, and valid
+rises, with code leaving 0, only once two real samples are held.
+
+The logic bench (benches/logic_tb.sv) runs the readout inside the slice
+model over ramps from -0.05 to 0.85 V and back, sines at 236.5 kHz and
+9.7 MHz and 96 random steps, with a 20 ps aperture in which an amplifier
+decides at random, and checks every valid code against the model's own
+edge count, allowing one code for each of its two samples whose fine phase
+was decided at random. Its reset test deposits random states into the
+counter latches and the readout's registers 64 times, asserts and releases
+reset at random instants, and counts every output bit that is unknown after
+the first reset. In the run of section 5 it checked 11956 codes, 3629 of
+them with a bubble, and 130 resets, with no failure and no unknown bit.
+The planted fault that makes the mux chain select A when phase 0 reads 1
+fails it.
+
+The readout goes through the kit's stock OpenROAD flow (flow/pnr.sh) at
+8.0 ns, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+corners of sg13g2_stdcell with a 5% derate. Inputs arrive 0.1 to 1.5 ns
+after the clock edge, as the sense amplifiers give them, and the outputs
+leave 1.0 ns for a downstream register. The flow bench's figures from the
+run of section 5 are listed below.
+
+==========================  =====================================
+Figure                      Value
+==========================  =====================================
+setup slack                 4.983 ns
+hold slack                  0.063 ns (rst_n input path)
+routing, DRC and antenna    0 violations
+period                      8.0 ns
+derate                      5%
+die / cell area             12912 um2 / 3083 um2 (207 cells)
+power                       0.230 mW slow, 0.352 mW fast
+==========================  =====================================
+
+The power is the flow's own, at OpenSTA's default input activity of 0.1 per
+clock. The phase inputs toggle far more often than that, so the figure is
+low. The readout is budgeted at 0.25 mW at tt, and the flow has no tt
+corner. An amplifier that takes up to 2.8 ns on a near-metastable input
+(design review finding 12) arrives 1.3 ns after the timed window, which the
+4.98 ns of setup slack covers.
+
+8 Counter core layout
 ---------------------
 
 The counter core (buffer and double counter) is drawn by
@@ -255,7 +420,7 @@ phip, phin (from phase 7)             2.1, 1.7 fF
 all wiring (40.8 fF of it vdd-vss)    244.2 fF
 ====================================  ===============
 
-7 Benches, settings and CPU time
+9 Benches, settings and CPU time
 --------------------------------
 
 Each bench simulates the smallest circuit that gives its figures. The
@@ -279,6 +444,11 @@ mc       as settle with the readout at full supply from a consistent
 count    counter core alone with its route, driven from power-up by two
          inverters sized like a ring stage, at the ring's frequency at
          -0.1 V (signoff/counter_core.toml)
+model    ring, network and loads at 17 steps; one delay cell, .noise;
+         whole slice with the readout at three inputs; then the model in
+         Icarus and the SNDR with numpy (section 6)
+logic    readout inside the slice model in Icarus, and the reset test
+flow     readout through OpenROAD-flow-scripts, slow and fast Liberty
 =======  ================================================================
 
 In the settle and mc benches the other seven phases keep the input stages of
@@ -343,20 +513,30 @@ startup  103 s    90 s      86 s       105 s      6.4 min       14 min       4, 
 settle   -        35 s      34 s       -          1.2 min       8 min        2
 mc       -        47 s      54 s       -          about 34 min  30 min       20 samples at each corner
 count    53 s     71 s      67 s       35 s       3.8 min       -            4 (signoff/counter_core.toml)
+model    298 s    234 s     230 s      273 s      17.3 min      20 min       4, and 4 for the planted fault
+logic    4 s      -         -          -          0.1 min       1 min        1, and 1 for the planted fault
+flow     205 s    -         -          -          3.4 min       8 min        1
 =======  =======  ========  =========  =========  ============  ===========  ==============================
 
-The whole `make test` in a clean clone (.ci/run, commit fdf2aa2, empty
-HOME, 2026-12-22) took 824 s of wall time and 90 CPU-minutes (user
-plus system) on this 8-core machine with nothing else running, against
-budgets of 30 minutes and 150 CPU-minutes. The first cut's sign-off had
-needed about 310 CPU-minutes. Every bench is inside the plan's budget
-(phedgecount architecture, section 9) except mc, about 4 CPU-minutes over its 30. On a
-2-core machine of the same kind the 90 CPU-minutes would take about 45
-minutes plus the longest single run (a ramp, about 8 minutes), inside CI's
-120-minute limit; no run on a 2-core machine was made.
+The model, logic and flow lines come from `signoff sim` runs of
+2026-12-22 (model at tt with its tune steps at 5 ps, since set to 10 ps,
+which saves about 75 s; the others on the committed benches), timed in the
+same way.
 
-8 Porting notes
----------------
+The whole `make test` in a clean clone (.ci/run, commit eda4a43, empty
+HOME, 2026-12-22) took 1540 s (25.7 minutes) of wall time and 124.9
+CPU-minutes (user plus system) on this 8-core machine with nothing else
+running, against budgets of 30 minutes and 200 CPU-minutes. The sign-off
+of the slice took 904 s for its rows and 540 s for its four planted
+faults, which signoff runs after the rows. The first cut's sign-off had
+needed about 310 CPU-minutes. Every bench is inside the plan's budget
+(phedgecount architecture, section 9) except mc, about 4 CPU-minutes over
+its 30. On a 2-core machine of the same kind the 125 CPU-minutes would take
+about 65 minutes plus the longest single run (a ramp, about 8 minutes),
+inside CI's 120-minute limit; no run on a 2-core machine was made.
+
+10 Porting notes
+----------------
 
 The reference design is a 28 nm, 0.9 V coarse-fine converter (Design of
 power-efficient VCO-ADCs using coarse-fine readout structures, chapters 3 and
@@ -387,8 +567,8 @@ start-up           none                    a start-up aid, because a stopped rin
                                            alone starts it too slowly
 =================  ======================  ==============================================
 
-9 Crossing corners
-------------------
+11 Crossing corners
+-------------------
 
 make crossings runs the settle, startup, tune, count and mc benches at
 corners that split the locked ones (sf and fs at 1.08 V and both temperature
@@ -400,15 +580,28 @@ settling at ss with bcs passives, -40 C and -0.1 V input, 0.3882 T against
 after an instant that read the old phase 0, with no decision error in three
 mismatch samples.
 
-10 Open items
+12 Open items
 -------------
 
-Every row not met, and every part not built, stands in signoff/pending with
-its reason. The model, the readout's flow, the logic bench and the two
-planted faults that need them (Rconn at a third, the mux select) are later
-work. Every built row is met at its corners and at the crossings.
+signoff/pending is empty: every row of the specification is built and met
+at its corners, and the four planted faults are caught. The items below are
+known and left as they are.
 
-The model's SNDR bench is to take a coherent tone in bin 31 of the 2^14
-sample record (236.5 kHz at 125 MS/s), at every corner. Its harmonics up to
-the seventh then fall inside the 2 MHz band, so the distortion that
-dominates the SNDR budget is counted (design review finding 15).
+- The readout's power from the flow is 0.352 mW at its fast corner against
+  the plan's 0.25 mW at tt, at a default activity that is lower than the
+  phase inputs' own. An activity file from the logic bench would give a
+  better figure. The flow has no tt corner.
+- The readout's hold slack is 63 ps, on the rst_n input path, with the
+  inputs timed from the clock port rather than from the registers' clock
+  arrival.
+- Extraction adds about 0.10 T to bit 1's settling, against the plan's
+  0.07 T. A latch drawn in a shorter row than its 28 columns would win
+  some of it back.
+- The mc bench takes about 34 CPU-minutes, 4 over its budget.
+- The model bench was not run at the crossing corners, and no model row
+  is kept there.
+- The model bench prints the worst code error, not the model's codes; the
+  codes of section 6 were read again from the run's parameter files.
+- The wrap guard for inputs below -0.1 V, a second slice with digital
+  linearization logic and an extracted ring are later work.
+- No run was made on a 2-core machine.

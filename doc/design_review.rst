@@ -9,10 +9,12 @@ it showed in the last sign-off run.
 
 Findings 14 and 15 come from a second review of the plan, which worked its
 cases by hand. Finding 14 was then shown in simulation (doc/failures.rst,
-failure 15); finding 15 waits for the model. Findings 16 to 24 come from a
-review of the first cut, which read its netlists, benches, measurement code
-and the waveforms of one CI run. Finding 25 of that review concerns the
-model and is taken up with it.
+failure 15); finding 15 is covered by the model bench. Findings 16 to 24
+come from a review of the first cut, which read its netlists, benches,
+measurement code and the waveforms of one CI run. Finding 25 of that review
+concerns the model and is covered by the model bench. The figures quoted
+as covered come from the clean-clone `signoff run` of commit eda4a43
+(datasheet section 5).
 
 .. list-table::
    :header-rows: 1
@@ -80,25 +82,36 @@ model and is taken up with it.
        the first code after reset can be any of 256.
      - risk
      - valid, with code held at 0 until two real samples are held.
-     - logic bench around the model, from random counter states (later
-       work); the readout's own testbench already checks valid and the held
-       code after reset
-     - not yet covered
+     - logic bench's reset test (benches/logic_tb.sv): random counter
+       latch and register states deposited 64 times, reset at random
+       instants, code and valid checked until two samples are held, every
+       unknown output bit counted; tests/logic_test.tcl plants a readout
+       that raises valid after one sample and one that keeps its code, and
+       both fail it
+     - covered; 130 resets, 0 failures, 0 unknown bits (logic_reset)
    * - 8
      - The planned benches need about 56 minutes on 8 cores.
      - misses the CI aim
      - mc with two short passes and a .ic start, instants 2 ns apart, tune
        with seven short points.
-     - CPU time of each bench and of .ci/run, datasheet section 7
-     - covered; make test now takes about 90 CPU-minutes and 13.7
-       minutes on this 8-core machine (datasheet section 7)
+     - CPU time of each bench and of .ci/run, datasheet section 9
+     - covered; make test takes 124.9 CPU-minutes and 25.7 minutes on this
+       8-core machine with the model, logic and flow benches (datasheet
+       section 9)
    * - 9
      - The model bench repeats the tune sweep and three slice runs at every
        corner, near signoff's time limit.
      - risk to model rows
      - Model bench cut as in 8, its fault counted in the budget.
-     - model bench and its fault
-     - not yet covered (model not built)
+     - model bench (17 tune steps of ring and loads, .noise of one cell, the
+       slice at three inputs with six codes each), minutes = 20; planted
+       fault rconn_third
+     - covered; 3.8 to 5 CPU-minutes a corner, and the fault's four runs
+       within the 540 s of all four faults (datasheet section 9). The fault
+       is caught at slow_hot and slow_cold, where the ring slows toward a
+       stop near full scale, leaves its fundamental order and the bench
+       gives no SNDR; at tt and fast_cold it moves the SNDR by 1.3 dB at
+       most (77.81 and 79.95 dB)
    * - 10
      - At slow_cold, body effect cuts ring current near a 0.5 V rail, and
        above 0.8 V input the ring slows toward a stop.
@@ -124,10 +137,14 @@ model and is taken up with it.
        near-metastable input, past the 1.5 ns input window that the flow
        will time.
      - risk to flow_setup
-     - None yet. The decision is still clean at the next clock edge, 8 ns
-       later; the flow's input window or the amplifier must change.
-     - amplifier bench at slow_cold (outside CI); flow bench later
-     - open, found in design
+     - None in the circuit. The readout registers the decision at the next
+       clock edge, 8 ns later, and the flow times the inputs at 1.5 ns.
+     - flow bench (setup slack at the slow Liberty corner with 1.5 ns
+       input delay); model bench prints the worst decision time of the
+       slice at three inputs
+     - covered by margin; setup slack 4.98 ns, so an input up to 6.4 ns
+       after the edge still meets setup; the slice's worst decision time
+       in the model bench is 836 ps at slow_hot
    * - 13
      - The gated latch of four NAND2 gates could not settle bit 1 within
        0.40 T at the slow corners in this process.
@@ -160,8 +177,10 @@ model and is taken up with it.
      - The model's SNDR bench uses a coherent tone in bin 31 of the 2^14
        record (236.5 kHz), which keeps harmonics up to the seventh in band,
        at every corner.
-     - model bench (later work)
-     - not yet covered (model not built)
+     - model bench at every corner, with benches/sndr.py, which refuses a
+       record that is not coherent (tests/test_sndr.py)
+     - covered; 71.20 to 78.64 dB over the corners, third and fifth
+       harmonics at -74.9 and -76.0 dB at slow_cold (datasheet section 6)
    * - 16
      - settle_fraction took the bit's value half a period after its edge as
        final, so a bit 1 that never toggles read 0.000 T and one settling
@@ -226,7 +245,7 @@ model and is taken up with it.
      - blocks landing on a 2-core machine
      - tune and startup on the ring with its loads, settle and mc on the
        nine-amplifier cut, mc in two passes.
-     - CPU of every bench and of make test, datasheet section 6
+     - CPU of every bench and of make test, datasheet section 9
      - covered
    * - 23
      - At sf the enables of bit 2 (qb1, qbb1) overlap above mid-rail on
@@ -244,3 +263,16 @@ model and is taken up with it.
        square root of sixteen; the sizing is an estimate.
      - startup bench at every corner
      - covered; 7.18 ns at slow_cold with the start-up aid
+   * - 25
+     - The model's SNDR after cubic correction rests on the fifth- and
+       higher-order shape of f(v), which seven tune steps scattering by
+       about 0.1% cannot fix, so the SNDR would be set by the fit order.
+     - model_sndr and its stretch row could pass or fail by the fit
+     - The model bench measures f(v) at 17 steps over the full scale with
+       no clock, each step's two half-windows agreeing within 3 ppm, fits
+       the lowest order whose worst residual is 100 ppm or less, and prints
+       the SNDR with one order more and one less.
+     - model bench at every corner (fit residual by order in its log);
+       tests/model_test.tcl for the fit and the choice of order
+     - covered; orders 3 to 4, worst residual 16 to 82 ppm; one order more
+       or less moves the SNDR by 0.9 dB at most (datasheet section 6)

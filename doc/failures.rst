@@ -32,7 +32,7 @@ still catches a single period 1.5 times its neighbours (tests
 ring_check-13 and -14).
 
 3. Placement pass of the mc bench ran fast
------------------------------------------
+------------------------------------------
 
 With the sampling clock idle in the first pass the ring ran 1.4% faster than
 in the scored pass, so the sixteen instants drifted from 0.005 T to 0.47 T

@@ -16,7 +16,7 @@ FIGURE_DIR    ?= doc/figures
 # =============================================================================
 
 # Every figure is drawn again from RUN, and a missing bench folder stops make.
-datasheet: figure-tuning figure-ramp figure-settle figure-spectrum
+datasheet: figure-tuning figure-ramp figure-settle figure-spectrum layout-figure
 
 figure-tuning:
 	$(TCLSH) doc/figures/tuning.tcl $(RUN)/spec/tune $(FIGURE_DIR)/tuning.png

@@ -25,10 +25,11 @@ pseudo-differentially make the converter.
 
 The table below gives each row of the specification with its worst figure
 over its corners, from the `signoff run` that `make test` made in a clean
-clone on 2026-12-22 (datasheet section 5). The counter core is drawn and
-simulated extracted; every other block is simulated on its schematic with
-estimated wire loads. Rows marked open stand in signoff/pending with their
-reason.
+clone of commit eda4a43 on 2026-12-22 (datasheet section 5), which ended
+SIGNOFF PASS for both configurations with the four planted faults caught.
+The counter core is drawn and simulated extracted; every other block is
+simulated on its schematic with estimated wire loads. signoff/pending is
+empty.
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
@@ -46,15 +47,20 @@ reason.
 | slice_samples, codes more than one off the ring's phase (project row) | 0 | 0 errors | tt | met |
 | fvco_wrap, f at -0.1 V (project row) | 1.85 GHz | 1.711 GHz | fast_cold | met |
 | core_count, drawn core's count from power-up (counter_core) | 0 | 0 errors | every corner | met, extracted |
-| model_agreement, model_sndr | 2%, 62 dB | - | - | open, model not built |
-| logic_bench, logic_reset | 0, 0 | 0 failures, 0 bits | tt | met, signoff sim only |
-| flow_setup, flow_hold, flow_violations, flow_period, flow_derate | - | - | - | open, flow not built |
+| model_agreement, model against transistors at three DC inputs | 2% | 1.294% | slow_cold | met, model |
+| model_sndr, pair with third-order correction, -1 dBFS, 2 MHz | 62 dB | 71.20 dB | slow_cold | met, model |
+| model_sndr_stretch | 68 dB | 71.20 dB | slow_cold | met (stretch), model |
+| logic_bench, failures of the readout around the model | 0 | 0 failures | Icarus | met |
+| logic_reset, output bits unknown after reset | 0 | 0 bits | Icarus | met |
+| flow_setup, flow_hold, worst slack, 5% derate | 0 ns | 4.983 ns, 0.063 ns | slow, fast Liberty | met |
+| flow_violations, flow_period, flow_derate | 0, 8.0 ns, 5% | 0, 8.0 ns, 5% | routed readout | met |
 
 The crossing corners (`make crossings`, doc/crossings.rst) meet every row;
 the closest is counter_settle at ss with bcs passives, -40 C and -0.1 V
-input (0.3882 T). The datasheet draft (doc/datasheet.rst) has the frequency
-plan, every figure by corner, the counter layout, the benches' CPU time and
-the porting notes. The design review table is in doc/design_review.rst and
+input (0.3882 T). The datasheet (doc/datasheet.rst) has the frequency
+plan, every figure by corner, the model and its SNDR, the readout's timing,
+area and power, the counter layout, the benches' CPU time, the porting
+notes and the open items. The design review table is in doc/design_review.rst and
 the design failures met so far in doc/failures.rst.
 
 ## Set-up
@@ -75,7 +81,8 @@ of this workplace. The last line that `signoff run` prints is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
 stands in signoff/pending, which `make test` prints after the run.
 
-The readout's flow bench and `make pnr` run OpenROAD-flow-scripts from
+`make logic pnr` runs the logic bench and the flow. The readout's flow bench
+and `make pnr` run OpenROAD-flow-scripts from
 FLOW_HOME with its ihp-sg13g2 platform, OpenROAD, Yosys with its built-in
 slang front end, and KLayout for the final GDS. One run takes about 2 minutes
 and 3.2 CPU-minutes on two cores.
@@ -86,7 +93,6 @@ and 3.2 CPU-minutes on two cores.
 |------------|---------|
 | spice/     | one SPICE subcircuit a block |
 | rtl/       | readout logic and its co-simulation wrapper |
-| model/     | real-number slice model, its pair and its testbench (Icarus) |
 | benches/   | ngspice benches and their Tcl measurements |
 | signoff/   | sign-off configurations (slice, counter core, crossings), the locked limits and the open items |
 | layout/    | Magic script that draws the counter core |
@@ -94,7 +100,7 @@ and 3.2 CPU-minutes on two cores.
 | model/     | real-number SystemVerilog model of the slice and the pair, and its testbench |
 | mk/        | make fragments: logic, layout, crossing corners, flow, datasheet |
 | tests/     | tests of the measurement code, the logic bench and the model, planted faults |
-| doc/       | datasheet draft, design review, failures, figures |
+| doc/       | datasheet, design review, failures, figures |
 
 ## Make targets
 
@@ -111,5 +117,5 @@ and 3.2 CPU-minutes on two cores.
 | layout-figure | redraws doc/figures/layout.png from that GDS |
 | crossings     | settle, startup, tune, count and mc at the crossing corners, outside CI (`make -j 3 crossings`) |
 | pnr           | readout through the kit's stock OpenROAD flow into build/flow, then its figures |
-| datasheet     | redraws the tuning, ramp, settle and spectrum figures in doc/figures from a sign-off run folder (`RUN`, default build/signoff/phedgecount) |
-| model-check   | not built yet |
+| datasheet     | redraws the tuning, ramp, settle, spectrum and layout figures in doc/figures from a sign-off run folder (`RUN`, default build/signoff/phedgecount) |
+| model-check   | model bench at tt: tune steps, .noise, the slice at three inputs, the model's agreement and SNDR (about 5 CPU-minutes) |

@@ -528,7 +528,12 @@ HOME, 2026-12-22) took 1540 s (25.7 minutes) of wall time and 124.9
 CPU-minutes (user plus system) on this 8-core machine with nothing else
 running, against budgets of 30 minutes and 200 CPU-minutes. The sign-off
 of the slice took 904 s for its rows and 540 s for its four planted
-faults, which signoff runs after the rows. The first cut's sign-off had
+faults, which signoff runs after the rows. A second clean-clone run, at
+commit 1d6c2c3, whose changes since eda4a43 are documents and figures
+only, took 1842 s (30.7 minutes) and 140.5 CPU-minutes, 1020 s for the rows
+and 725 s for the faults, with the same figures. The same work cost 12%
+more CPU there, so the spread is the machine's, and that run is 0.7 minutes
+over the 30-minute aim. The first cut's sign-off had
 needed about 310 CPU-minutes. Every bench is inside the plan's budget
 (phedgecount architecture, section 9) except mc, about 4 CPU-minutes over
 its 30. On a 2-core machine of the same kind the 125 CPU-minutes would take

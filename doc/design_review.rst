@@ -95,9 +95,9 @@ as covered come from the clean-clone `signoff run` of commit eda4a43
      - mc with two short passes and a .ic start, instants 2 ns apart, tune
        with seven short points.
      - CPU time of each bench and of .ci/run, datasheet section 9
-     - covered; make test takes 124.9 CPU-minutes and 25.7 minutes on this
-       8-core machine with the model, logic and flow benches (datasheet
-       section 9)
+     - covered; make test took 124.9 CPU-minutes and 25.7 minutes on this
+       8-core machine with the model, logic and flow benches, and 140.5
+       CPU-minutes and 30.7 minutes in a second run (datasheet section 9)
    * - 9
      - The model bench repeats the tune sweep and three slice runs at every
        corner, near signoff's time limit.

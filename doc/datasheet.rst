@@ -609,4 +609,7 @@ known and left as they are.
   codes of section 6 were read again from the run's parameter files.
 - The wrap guard for inputs below -0.1 V, a second slice with digital
   linearization logic and an extracted ring are later work.
+- make test took 25.7 and 30.7 minutes in two clean-clone runs on this
+  machine, so the 30-minute aim is not met with margin. The planted faults,
+  which signoff runs after the rows, take 9 to 12 minutes of it.
 - No run was made on a 2-core machine.

@@ -200,7 +200,7 @@ puts [format "resolve_ps = %.1f" [expr {$resolve * 1e12}]]
 # =============================================================================
 
 proc parameters {name coefficients} {
-    global jitter bit1 bit resolve agree
+    global jitter bit1 bit resolve
     set channel [open $name w]
     puts $channel "# slice model parameters, written by benches/model.tcl"
     puts $channel "curve         [join [lmap c $coefficients {format %.12e $c}] { }]"
@@ -209,7 +209,6 @@ proc parameters {name coefficients} {
     puts $channel [format "bit_delay_ps  %.3f" [expr {$bit * 1e12}]]
     puts $channel [format "resolve_ps    %.3f" [expr {$resolve * 1e12}]]
     puts $channel "aperture_ps   0"
-    puts $channel "agree         [join $agree { }]"
     close $channel
 }
 
@@ -233,7 +232,7 @@ foreach fit_order $orders {
 }
 
 # agreement with the transistors
-set text [run_model [list +params=params_$order +mode=agreement]]
+set text [run_model [list +params=params_$order +mode=agreement +agree=[join $agree ,]]]
 set model {}
 foreach v $agree {
     dict set model [format %.2f $v] [logged $text model_code_[label $v]]

@@ -133,34 +133,10 @@ module model_tb;
     endtask
 
     task automatic read_agree_inputs();
-        string file_name;
         string list;
-        string line;
-        string key;
-        integer file;
 
-        if ($value$plusargs("agree=%s", list)) begin
+        if ($value$plusargs("agree=%s", list))
             add_list(list);
-            return;
-        end
-
-        void'($value$plusargs("params=%s", file_name));
-        file = $fopen(file_name, "r");
-        if (file != 0) begin
-            while ($fgets(line, file)) begin
-                for (int i = 0; i < line.len(); i++)
-                    if (line[i] == "#") begin
-                        line = line.substr(0, i - 1);
-                        break;
-                    end
-                key = "";
-                void'($sscanf(line, "%s", key));
-                if (key == "agree")
-                    add_list(line.substr(5, line.len() - 1));
-            end
-            $fclose(file);
-        end
-
         if (agree_inputs.size() == 0)
             agree_inputs = '{0.1, 0.4, 0.7};
     endtask

@@ -76,7 +76,7 @@ module slice_model #(
             else if (key == "bit_delay_ps")  bit_ns      = value[0] * 1.0e-3;
             else if (key == "resolve_ps")    resolve_ns  = value[0] * 1.0e-3;
             else if (key == "aperture_ps")   aperture_ns = value[0] * 1.0e-3;
-            else if (key != "agree")
+            else
                 $fatal(1, "slice_model: %s: unknown key %s", file_name, key);
         end
         $fclose(file);

@@ -533,7 +533,10 @@ commit 1d6c2c3, whose changes since eda4a43 are documents and figures
 only, took 1842 s (30.7 minutes) and 140.5 CPU-minutes, 1020 s for the rows
 and 725 s for the faults, with the same figures. The same work cost 12%
 more CPU there, so the spread is the machine's, and that run is 0.7 minutes
-over the 30-minute aim. The first cut's sign-off had
+over the 30-minute aim. A third run, at commit 9e8c9e1 (a change of the
+model testbench's input handling that leaves its codes as they were), took
+1945 s (32.4 minutes) and 162.7 CPU-minutes with the same figures, while
+one more model bench run shared the machine for its first 9 minutes. The first cut's sign-off had
 needed about 310 CPU-minutes. Every bench is inside the plan's budget
 (phedgecount architecture, section 9) except mc, about 4 CPU-minutes over
 its 30. On a 2-core machine of the same kind the 125 CPU-minutes would take
@@ -609,7 +612,8 @@ known and left as they are.
   codes of section 6 were read again from the run's parameter files.
 - The wrap guard for inputs below -0.1 V, a second slice with digital
   linearization logic and an extracted ring are later work.
-- make test took 25.7 and 30.7 minutes in two clean-clone runs on this
-  machine, so the 30-minute aim is not met with margin. The planted faults,
+- make test took 25.7, 30.7 and 32.4 minutes in three clean-clone runs on
+  this machine (the last with another run alongside), so the 30-minute aim
+  is not met with margin. The planted faults,
   which signoff runs after the rows, take 9 to 12 minutes of it.
 - No run was made on a 2-core machine.

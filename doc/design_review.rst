@@ -97,7 +97,8 @@ as covered come from the clean-clone `signoff run` of commit eda4a43
      - CPU time of each bench and of .ci/run, datasheet section 9
      - covered; make test took 124.9 CPU-minutes and 25.7 minutes on this
        8-core machine with the model, logic and flow benches, and 140.5
-       CPU-minutes and 30.7 minutes in a second run (datasheet section 9)
+       CPU-minutes and 30.7 minutes in a second run and 162.7 and 32.4 in
+       a third with another run alongside (datasheet section 9)
    * - 9
      - The model bench repeats the tune sweep and three slice runs at every
        corner, near signoff's time limit.

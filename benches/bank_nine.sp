@@ -24,7 +24,9 @@ xrclk4  clk3  clk4  Rparasitic r=5
 xrclk5  clk4  clk5  Rparasitic r=5
 xrclk6  clk5  clk6  Rparasitic r=5
 xrclk7  clk6  clk7  Rparasitic r=5
-xrclk8  clk7  clk8  Rparasitic r=5
+* The floorplan steps the bank up by the ring's height between channels 7
+* and 8, so the clock line climbs 16 um there.
+xrclk8  clk7  clk8  Rparasitic r=25
 xrclk9  clk8  clk9  Rparasitic r=5
 xrclk10 clk9  clk10 Rparasitic r=5
 xrclk11 clk10 clk11 Rparasitic r=5
@@ -41,7 +43,7 @@ xcclk4  clk4  vss cparasitic c=0.5f
 xcclk5  clk5  vss cparasitic c=0.5f
 xcclk6  clk6  vss cparasitic c=0.5f
 xcclk7  clk7  vss cparasitic c=0.5f
-xcclk8  clk8  vss cparasitic c=0.5f
+xcclk8  clk8  vss cparasitic c=3.7f   $ with the 16 um climb
 xcclk9  clk9  vss cparasitic c=0.5f
 xcclk10 clk10 vss cparasitic c=0.5f
 xcclk11 clk11 vss cparasitic c=0.5f

@@ -6,12 +6,12 @@ source [file join [file dirname [info script]] measure.tcl]
 
 # Bit n of A must toggle exactly once between two rising crossings of its
 # enable, bit n of B exactly once between two falling ones, and B must equal
-# A at every rising crossing. The enable of bit 1 is phase 0 and that of bit
-# n is bit n-1 of B. Each list holds four differential waveforms, bit 1
+# A at every rising crossing. The enable of bit 1 is the counter's clock
+# phase (the complement of phase 7) and that of bit n is bit n-1 of B. Each list holds four differential waveforms, bit 1
 # first. Only crossings of the enables after t_start count, since every
 # node of a discharged circuit sits near zero until the supply is up.
 # Returns the end of the last interval that broke a rule, or the first
-# rising crossing of phase 0 where none did. Every bit must show one clean
+# rising crossing of the clock phase where none did. Every bit must show one clean
 # interval of each kind after that instant, or the counter is not shown
 # counting and an error is raised.
 proc counter_lock {times enables bits_a bits_b t_start} {
@@ -34,7 +34,7 @@ proc counter_lock {times enables bits_a bits_b t_start} {
         set toggles_b [measure::crossings $times $bit_b 0.0 both]
         if {$n == 1} {
             if {![llength $rises]} {
-                error "counter_lock: phase 0 never rises after the start"
+                error "counter_lock: the clock phase never rises after the start"
             }
             set first [lindex $rises 0]
         }

@@ -9,6 +9,7 @@ xtune vin vtune vss tune_net
 xring p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vdd vtune ring8
 xcore n7 p7 qa1 qa2 qa3 qa4 qab1 qab2 qab3 qab4
 + qb1 qb2 qb3 qb4 qbb1 qbb2 qbb3 qbb4 vdd vss counter_core
+xtap p7 n7 vss tap_route
 xroute qa1 qa2 qa3 qa4 qab1 qab2 qab3 qab4
 + qb1 qb2 qb3 qb4 qbb1 qbb2 qbb3 qbb4 vss bank_route
 xbank p0 qb1 qa1 qb2 qa2 qb3 qa3 qb4 qa4

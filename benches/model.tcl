@@ -173,10 +173,10 @@ if {[dict keys $transistor] ne [lmap v $agree {format %.2f $v}]} {
 
 # counter delays and the amplifiers' decision time
 set level [expr {$vdd / 2.0}]
-set phase0 [measure::difference [measure::column $table v(xs.p0)] [measure::column $table v(xs.n0)]]
+set clock [measure::difference [measure::column $table v(xs.n7)] [measure::column $table v(xs.p7)]]
 set first {}
 foreach half {a b} {
-    lappend first {*}[lrange [model::delays $times $phase0 0.0 [measure::column $table v(xs.q${half}1)] $level $windows] 0 0]
+    lappend first {*}[lrange [model::delays $times $clock 0.0 [measure::column $table v(xs.q${half}1)] $level $windows] 0 0]
 }
 set bit1 [measure::mean $first]
 set later {}

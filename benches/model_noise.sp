@@ -1,6 +1,5 @@
 * model_noise.sp: one delay cell at its switching point, output noise
 * The rail vtune_v is the ring's own at mid-scale input, from the tune steps.
-.include benches/ring_loads.sp
 
 vdd  vdd   0 {vdd}
 vrl  vtune 0 {vtune_v}

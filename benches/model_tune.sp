@@ -1,5 +1,6 @@
 * model_tune.sp: ring through tune_net with its loads, 17 steps over the full scale
 .include spice/ring8.sp
+.include spice/bank_route.sp
 .include benches/ring_loads.sp
 
 * supply and input

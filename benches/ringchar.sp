@@ -1,5 +1,6 @@
 * ringchar bench: ring current and frequency against a forced bottom rail
 .include spice/ring8.sp
+.include spice/bank_route.sp
 .include benches/ring_loads.sp
 
 * Characterisation only: vtune is forced here to draw the ring's I-V

@@ -9,8 +9,9 @@
 .param tramp=1n
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 
-* full-scale input for the highest frequency
-vsrc src 0 dc 0
+* full-scale input for the highest frequency, or below it (vin_dc)
+.param vin_dc=0
+vsrc src 0 dc {vin_dc}
 rsrc src vin 500
 
 * sampling clock, 100 ps edges through 50 ohm
@@ -22,6 +23,7 @@ xtune vin vtune 0 tune_net
 xring p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vdd vtune ring8
 xcore n7 p7 qa1 qa2 qa3 qa4 qab1 qab2 qab3 qab4
 + qb1 qb2 qb3 qb4 qbb1 qbb2 qbb3 qbb4 vdd 0 counter_core
+xtap p7 n7 0 tap_route
 xroute qa1 qa2 qa3 qa4 qab1 qab2 qab3 qab4
 + qb1 qb2 qb3 qb4 qbb1 qbb2 qbb3 qbb4 0 bank_route
 

@@ -32,7 +32,10 @@ if {[dict get $check bad_cycles] || [dict get $check cycles] < 10} {
     exit 0
 }
 set period [dict get $check median_period]
-set phase0 [differential $table p0 n0]
+
+# The counter's clock phase, the complement of phase 7, toggles A on its
+# rising crossing and B on its falling one.
+set clock [differential $table n7 p7]
 puts [format "f_vco_ghz = %.4f" [expr {1e-9 / $period}]]
 
 # =============================================================================
@@ -43,7 +46,7 @@ set supplied [measure::crossings $times [measure::column $table v(vdd)] [expr {0
 if {![llength $supplied]} {
     puts "supply never reaches 90%: no lock figure"
 } else {
-    set enables [list $phase0]
+    set enables [list $clock]
     set bits_a {}
     set bits_b {}
     foreach bit {1 2 3 4} {
@@ -69,7 +72,7 @@ set settle {}
 foreach half {a b} kind {rise fall} {
     set plus  [expr {$half eq "a" ? "qa1" : "qb1"}]
     set minus [expr {$half eq "a" ? "qab1" : "qbb1"}]
-    if {[catch {measure::settle_fraction $times $phase0 [measure::column $table v($plus)] \
+    if {[catch {measure::settle_fraction $times $clock [measure::column $table v($plus)] \
                     [measure::column $table v($minus)] $t0 $t1 $kind} share]} {
         puts "bit 1 of [string toupper $half]: $share: no figure"
         exit 0

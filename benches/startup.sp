@@ -1,5 +1,6 @@
 * startup bench: ring start-up from a symmetric power-up, stop at vdd input and restart
 .include spice/ring8.sp
+.include spice/bank_route.sp
 .include benches/ring_loads.sp
 
 * supply ramp, 0 to vdd in 5 ns

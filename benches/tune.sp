@@ -1,5 +1,6 @@
 * tune bench: tuning curve of the ring through tune_net, seven DC inputs
 .include spice/ring8.sp
+.include spice/bank_route.sp
 .include benches/ring_loads.sp
 
 * supply and input

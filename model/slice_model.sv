@@ -122,12 +122,14 @@ module slice_model #(
     // Ring
     // =========================================================================
 
-    // The ring position x counts edges, 16 a period. Phase 0 falls where x
-    // is a multiple of 16 and rises 8 edges later.
+    // The ring position x counts edges, 16 a period. Phase k falls where
+    // x - k is a multiple of 16 and rises 8 edges later. The counter is
+    // clocked by the complement of phase 7, which rises where x + 1 is a
+    // multiple of 16.
     real  x_start;
     real  x_end;
     real  t_start;
-    logic phase0;
+    logic clock;
 
     function automatic real position(input real t);
         return x_start + (x_end - x_start) * (t - t_start) / STEP_NS;
@@ -138,7 +140,7 @@ module slice_model #(
         x_start = 256.0 * uniform();
         x_end   = x_start;
         t_start = $realtime;
-        phase0  = $rtoi($floor(x_start / 8.0)) % 2;
+        clock   = $rtoi($floor((x_start + 1.0) / 8.0)) % 2;
         loaded  = 1'b1;
     end
 
@@ -161,9 +163,9 @@ module slice_model #(
             t_start = $realtime;
             x_end   = x_start + dx;
 
-            // phase 0 at the crossings of multiples of 8
-            for (m = $rtoi($floor(x_start / 8.0)) + 1; 8.0 * m <= x_end; m++)
-                phase0 <= #((8.0 * m - x_start) / dx * STEP_NS) m[0];
+            // counter clock at the crossings of phase 7
+            for (m = $rtoi($floor((x_start + 1.0) / 8.0)) + 1; 8.0 * m - 1.0 <= x_end; m++)
+                clock <= #((8.0 * m - 1.0 - x_start) / dx * STEP_NS) m[0];
 
             #(STEP_NS);
             x_start = x_end;
@@ -188,12 +190,12 @@ module slice_model #(
         counter_b = $random(seed);
     end
 
-    always @(phase0 or counter_a[1] or counter_b[1])
-        if (phase0)
+    always @(clock or counter_a[1] or counter_b[1])
+        if (clock)
             counter_a[1] <= #(bit1_ns) ~counter_b[1];
 
-    always @(phase0 or counter_a[1] or counter_b[1])
-        if (!phase0)
+    always @(clock or counter_a[1] or counter_b[1])
+        if (!clock)
             counter_b[1] <= #(bit1_ns) counter_a[1];
 
     for (genvar n = 2; n <= 4; n++) begin : bits

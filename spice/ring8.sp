@@ -40,6 +40,8 @@ xdn6 0 n6 0 0 sg13_lv_nmos w=1.15u l=0.13u
 xaid p3 n3 vdd vtune 0 start_aid
 
 * estimated wire, phase to sense bank
+* The floorplan places the ring over channels 0 to 7 and gives each phase
+* 7.5 um to its channel. The buffer route of phase 7 is tap_route.
 xwp0 p0 0 cparasitic c=1.5f
 xwn0 n0 0 cparasitic c=1.5f
 xwp1 p1 0 cparasitic c=1.5f

@@ -12,12 +12,12 @@ xtune vin vtune vss tune_net
 xring p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vdd vtune ring8
 
 * coarse counter
-* The buffer takes the phase one stage ahead of phase 0 (n7 leads p0), which
-* moves every counter transition one stage delay (T/16) earlier against the
-* phase-0 edge that the readout selects by. The counter still changes later
-* than that edge, so the hold margin is the buffer and latch delay less T/16.
+* The buffer is clocked by phase 7 (n7 leads p0), and the readout selects A
+* or B by the same sampled phase, so the hold margin is the whole buffer and
+* latch delay at every ring frequency.
 xcore n7 p7 qa1 qa2 qa3 qa4 qab1 qab2 qab3 qab4
 + qb1 qb2 qb3 qb4 qbb1 qbb2 qbb3 qbb4 vdd vss counter_core
+xtap p7 n7 vss tap_route
 
 * counter outputs to channels 8 to 15
 xroute qa1 qa2 qa3 qa4 qab1 qab2 qab3 qab4

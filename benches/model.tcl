@@ -148,12 +148,24 @@ if {![slice_ring_ok $table 10e-9 [lindex $times end] 20]} {
 }
 lassign [slice_codes $table $vdd 0.0 [lindex $times end]] codes instants
 
+# The clocked ring runs slower than the unclocked one that gives the curve,
+# by an amount that depends on the input. The model's curve leaves this
+# offset out, so its spread over the inputs is printed as the model's limit.
+set clocked_phase0 [measure::difference [measure::column $table v(xs.p0)] [measure::column $table v(xs.n0)]]
+set fitted [model::fit $us $curve $order]
+set offsets {}
+
 set transistor {}
 set windows {}
 foreach level [model::levels $times [measure::column $table v(src)] 20e-9] {
     lassign $level v t0 t1
     set t0 [expr {$t0 + 10e-9}]
     lappend windows [list $t0 $t1]
+    set clocked [expr {[model::frequency $times $clocked_phase0 $t0 $t1 3] / 1e9}]
+    set offset [expr {100.0 * ($clocked / [model::evaluate $fitted [model::normalised $v]] - 1.0)}]
+    lappend offsets $offset
+    puts [format "clocked_ghz_%s = %.5f" [label $v] $clocked]
+    puts [format "clocked_offset_pct_%s = %.3f" [label $v] $offset]
     set taken [lmap code $codes pair $instants {
         if {[lindex $pair 0] < $t0 || [lindex $pair 1] > $t1} continue
         set code
@@ -170,6 +182,8 @@ if {[dict keys $transistor] ne [lmap v $agree {format %.2f $v}]} {
     puts "slice inputs [dict keys $transistor], $agree expected: no figure"
     exit 1
 }
+puts [format "clocked_offset_spread_pct = %.3f" \
+          [expr {[tcl::mathfunc::max {*}$offsets] - [tcl::mathfunc::min {*}$offsets]}]]
 
 # counter delays and the amplifiers' decision time
 set level [expr {$vdd / 2.0}]

@@ -19,11 +19,13 @@ include mk/datasheet.mk
 # Simulation
 # =============================================================================
 
-sim-typ: cosim
+# Every bench here holds the counter core, which is simulated from its drawn
+# layout, so the layout is built first.
+sim-typ: cosim layout
 	$(SIGNOFF) sim $(CONFIG) ramp --corner tt
 
 # Every corner is run and logged before the target fails on a missed row.
-corners: cosim
+corners: cosim layout
 	@mkdir -p build
 	@for corner in $(CORNERS); do \
 	    for bench in ramp tune; do \
@@ -33,7 +35,7 @@ corners: cosim
 	done 2>&1 | tee build/corners.log; \
 	! grep -q "missed\|not measured" build/corners.log
 
-mc-core: cosim
+mc-core: cosim layout
 	$(SIGNOFF) sim $(CONFIG) mc --samples 20
 
 # =============================================================================

@@ -9,14 +9,14 @@ SETTLE_CORNER ?= slow_hot
 SPECTRUM      ?= $(RUN)/spec/model/slow_cold/spectrum.dat
 FIGURE_DIR    ?= doc/figures
 
-.PHONY: figure-tuning figure-ramp figure-settle figure-spectrum
+.PHONY: figure-tuning figure-ramp figure-settle figure-spectrum figure-floorplan
 
 # =============================================================================
 # Figures
 # =============================================================================
 
 # Every figure is drawn again from RUN, and a missing bench folder stops make.
-datasheet: figure-tuning figure-ramp figure-settle figure-spectrum layout-figure
+datasheet: figure-tuning figure-ramp figure-settle figure-spectrum figure-floorplan layout-figure
 
 figure-tuning:
 	$(TCLSH) doc/figures/tuning.tcl $(RUN)/spec/tune $(FIGURE_DIR)/tuning.png
@@ -31,3 +31,7 @@ figure-settle:
 # the model bench's at slow_cold, the corner of the lowest SNDR.
 figure-spectrum:
 	$(TCLSH) doc/figures/spectrum.tcl $(SPECTRUM) $(FIGURE_DIR)/spectrum.png
+
+# The floorplan is drawn from its own table of blocks and ports, not from a run.
+figure-floorplan:
+	$(TCLSH) doc/figures/floorplan.tcl $(FIGURE_DIR)/floorplan.png

@@ -142,10 +142,6 @@ puts [format "jitter_estimate_fs = %.1f" [expr {$jitter * 1e15}]]
 simulate model_slice benches/model_slice.sp
 set table [measure::read_table model_slice]
 set times [measure::column $table time]
-if {![slice_ring_ok $table 10e-9 [lindex $times end] 20]} {
-    puts "ring out of fundamental order or stopped: no figure"
-    exit 0
-}
 lassign [slice_codes $table $vdd 0.0 [lindex $times end]] codes instants
 
 # The clocked ring runs slower than the unclocked one that gives the curve,
@@ -161,6 +157,13 @@ foreach level [model::levels $times [measure::column $table v(src)] 20e-9] {
     lassign $level v t0 t1
     set t0 [expr {$t0 + 10e-9}]
     lappend windows [list $t0 $t1]
+
+    # The ring is checked in each window, since its period changes at the
+    # steps between them.
+    if {![slice_ring_ok $table $t0 $t1 5]} {
+        puts "ring out of fundamental order or stopped at [format %.2f $v] V: no figure"
+        exit 0
+    }
     set clocked [expr {[model::frequency $times $clocked_phase0 $t0 $t1 3] / 1e9}]
     set offset [expr {100.0 * ($clocked / [model::evaluate $fitted [model::normalised $v]] - 1.0)}]
     lappend offsets $offset

@@ -1,16 +1,16 @@
 * =============================================================================
-* bank_nine.sp   Sense bank cut to phase 0 and the counter bits
+* bank_nine.sp   Slice cut to nine sense amplifiers
 * =============================================================================
-* Channels 0 and 8 to 15 keep their amplifiers. Channels 1 to 7 keep only
-* the input stages of theirs, so the ring phases and the clock edge at every
-* pin see the whole bank.
+* Channels 7 to 15 keep their amplifiers: phase 7, which selects A or B, and
+* the counter bits. Channels 0 to 6 keep only the input stages of theirs, so
+* the ring phases and the clock edge at every pin see the whole bank.
 
 .subckt bank_nine
-+ ip0 ip8 ip9 ip10 ip11 ip12 ip13 ip14 ip15
-+ in0 in8 in9 in10 in11 in12 in13 in14 in15
-+ p1 p2 p3 p4 p5 p6 p7 n1 n2 n3 n4 n5 n6 n7
++ ip7 ip8 ip9 ip10 ip11 ip12 ip13 ip14 ip15
++ in7 in8 in9 in10 in11 in12 in13 in14 in15
++ p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6
 + clkin
-+ q0 q8 q9 q10 q11 q12 q13 q14 q15
++ q7 q8 q9 q10 q11 q12 q13 q14 q15
 + vdd vss
 
 * clock driver
@@ -53,7 +53,7 @@ xcclk14 clk14 vss cparasitic c=0.5f
 xcclk15 clk15 vss cparasitic c=0.5f
 
 * amplifiers
-xamp0  ip0  in0  clk0  q0  qb0  vdd vss sense_amp
+xamp7  ip7  in7  clk7  q7  qb7  vdd vss sense_amp
 xamp8  ip8  in8  clk8  q8  qb8  vdd vss sense_amp
 xamp9  ip9  in9  clk9  q9  qb9  vdd vss sense_amp
 xamp10 ip10 in10 clk10 q10 qb10 vdd vss sense_amp
@@ -64,7 +64,7 @@ xamp14 ip14 in14 clk14 q14 qb14 vdd vss sense_amp
 xamp15 ip15 in15 clk15 q15 qb15 vdd vss sense_amp
 
 * complement load estimate, as in the whole bank
-xcqb0  qb0  vss cparasitic c=5f
+xcqb7  qb7  vss cparasitic c=5f
 xcqb8  qb8  vss cparasitic c=5f
 xcqb9  qb9  vss cparasitic c=5f
 xcqb10 qb10 vss cparasitic c=5f
@@ -74,11 +74,18 @@ xcqb13 qb13 vss cparasitic c=5f
 xcqb14 qb14 vss cparasitic c=5f
 xcqb15 qb15 vss cparasitic c=5f
 
-* input stages of channels 1 to 7
+* input stages of channels 0 to 6
 * Each keeps its tail, input pair and drain precharge, so the phases see the
 * pair's load change with the clock and its kickback, and the clock sees
 * the tail and all four precharge gates. Bare input gates with source and
 * drain grounded load the ring about 1% more than the whole bank.
+xtail0  tail0   clk0 vss  vss sg13_lv_nmos w=1.2u  l=0.13u ng=8
+xinp0   drainp0 p0   tail0 vss sg13_lv_nmos w=0.9u l=0.13u ng=6
+xinn0   drainn0 n0   tail0 vss sg13_lv_nmos w=0.9u l=0.13u ng=6
+xpredp0 drainp0 clk0 vdd  vdd sg13_lv_pmos w=0.15u l=0.13u
+xpredn0 drainn0 clk0 vdd  vdd sg13_lv_pmos w=0.15u l=0.13u
+xprel0  vdd       clk0 vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ng=2
+
 xtail1  tail1   clk1 vss  vss sg13_lv_nmos w=1.2u  l=0.13u ng=8
 xinp1   drainp1 p1   tail1 vss sg13_lv_nmos w=0.9u l=0.13u ng=6
 xinn1   drainn1 n1   tail1 vss sg13_lv_nmos w=0.9u l=0.13u ng=6
@@ -121,11 +128,35 @@ xpredp6 drainp6 clk6 vdd  vdd sg13_lv_pmos w=0.15u l=0.13u
 xpredn6 drainn6 clk6 vdd  vdd sg13_lv_pmos w=0.15u l=0.13u
 xprel6  vdd       clk6 vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ng=2
 
-xtail7  tail7   clk7 vss  vss sg13_lv_nmos w=1.2u  l=0.13u ng=8
-xinp7   drainp7 p7   tail7 vss sg13_lv_nmos w=0.9u l=0.13u ng=6
-xinn7   drainn7 n7   tail7 vss sg13_lv_nmos w=0.9u l=0.13u ng=6
-xpredp7 drainp7 clk7 vdd  vdd sg13_lv_pmos w=0.15u l=0.13u
-xpredn7 drainn7 clk7 vdd  vdd sg13_lv_pmos w=0.15u l=0.13u
-xprel7  vdd       clk7 vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ng=2
-
 .ends bank_nine
+
+* =============================================================================
+* Ring, counter and the nine amplifiers
+* =============================================================================
+* The readout takes f7 and the counter bits from here; phases 0 to 6 are
+* sampled ideally by the benches.
+
+.subckt slice_nine vin clk f7 ca1 ca2 ca3 ca4 cb1 cb2 cb3 cb4 vdd vss
+xtune vin vtune vss tune_net
+xring p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vdd vtune ring8
+xcore n7 p7 qa1 qa2 qa3 qa4 qab1 qab2 qab3 qab4
++ qb1 qb2 qb3 qb4 qbb1 qbb2 qbb3 qbb4 vdd vss counter_core
+xtap p7 n7 vss tap_route
+xroute qa1 qa2 qa3 qa4 qab1 qab2 qab3 qab4
++ qb1 qb2 qb3 qb4 qbb1 qbb2 qbb3 qbb4 vss bank_route
+xbank p7 qb1 qa1 qb2 qa2 qb3 qa3 qb4 qa4
++ n7 qbb1 qab1 qbb2 qab2 qbb3 qab3 qbb4 qab4
++ p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6
++ clk
++ f7 cb1 ca1 cb2 ca2 cb3 ca3 cb4 ca4
++ vdd vss bank_nine
+xcf7  f7  vss cparasitic c=5f
+xcca1 ca1 vss cparasitic c=5f
+xcca2 ca2 vss cparasitic c=5f
+xcca3 ca3 vss cparasitic c=5f
+xcca4 ca4 vss cparasitic c=5f
+xccb1 cb1 vss cparasitic c=5f
+xccb2 cb2 vss cparasitic c=5f
+xccb3 cb3 vss cparasitic c=5f
+xccb4 cb4 vss cparasitic c=5f
+.ends slice_nine

@@ -1,33 +1,7 @@
-* mc bench: coarse-fine decisions at maximum frequency, sampled across the phase-0 hand-over
+* mc bench: coarse-fine decisions at maximum frequency, sampled across the hand-over of phase 7
 .include spice/ring8.sp
 .include spice/bank_route.sp
 .include benches/bank_nine.sp
-
-* ring, counter and the nine amplifiers that read phase 0 and the counter
-.subckt mc_cut vin clk f0 ca1 ca2 ca3 ca4 cb1 cb2 cb3 cb4 vdd vss
-xtune vin vtune vss tune_net
-xring p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vdd vtune ring8
-xcore n7 p7 qa1 qa2 qa3 qa4 qab1 qab2 qab3 qab4
-+ qb1 qb2 qb3 qb4 qbb1 qbb2 qbb3 qbb4 vdd vss counter_core
-xtap p7 n7 vss tap_route
-xroute qa1 qa2 qa3 qa4 qab1 qab2 qab3 qab4
-+ qb1 qb2 qb3 qb4 qbb1 qbb2 qbb3 qbb4 vss bank_route
-xbank p0 qb1 qa1 qb2 qa2 qb3 qa3 qb4 qa4
-+ n0 qbb1 qab1 qbb2 qab2 qbb3 qab3 qbb4 qab4
-+ p1 p2 p3 p4 p5 p6 p7 n1 n2 n3 n4 n5 n6 n7
-+ clk
-+ f0 cb1 ca1 cb2 ca2 cb3 ca3 cb4 ca4
-+ vdd vss bank_nine
-xcf0  f0  vss cparasitic c=5f
-xcca1 ca1 vss cparasitic c=5f
-xcca2 ca2 vss cparasitic c=5f
-xcca3 ca3 vss cparasitic c=5f
-xcca4 ca4 vss cparasitic c=5f
-xccb1 cb1 vss cparasitic c=5f
-xccb2 cb2 vss cparasitic c=5f
-xccb3 cb3 vss cparasitic c=5f
-xccb4 cb4 vss cparasitic c=5f
-.ends mc_cut
 
 * supply and full-scale input
 vdd   vdd  0 {vdd}
@@ -57,7 +31,7 @@ aclock [dclock] [clk_src] clock_out
 rclk   clk_src clk 50
 
 * ring, counter and amplifiers
-xs vin clk f0 ca1 ca2 ca3 ca4 cb1 cb2 cb3 cb4 vdd 0 mc_cut
+xs vin clk f7 ca1 ca2 ca3 ca4 cb1 cb2 cb3 cb4 vdd 0 slice_nine
 
 * placement parameters, set by pass 1
 * d1..d16 run from the trigger crossing to the instant's digital edge; half
@@ -66,7 +40,7 @@ xs vin clk f0 ca1 ca2 ca3 ca4 cb1 cb2 cb3 cb4 vdd 0 mc_cut
 .param pass=1 half=1 gap=2n tap=150p
 
 * planned centre of the instants against their crossing
-* The phase-0 amplifier flips about 60 ps ahead of the crossing at the slow
+* The phase-7 amplifier flips about 60 ps ahead of the crossing at the slow
 * corners, where the counter rows are held; a faster corner moves it (--at).
 .param flip=-70p
 .csparam centre={flip}
@@ -92,18 +66,19 @@ afire  one trigger NULL clear pulse NULL fire
 abaseonly dbase dclock buffer0
 .else
 * scored instants
-* Each instant's clock edge is fired by the ring's own phase-0 crossing, a
-* half or whole period ahead, so the clock pulses that slow the ring cannot
-* move the instants off their planned offsets.
-bphase0 phase0 0 v=v(xs.p0)-v(xs.n0)
-aphase0 [phase0] [high0] ring_logic
-alow0   high0 low0 invert
+* Each instant's clock edge is fired by the ring's own crossing of the
+* counter's clock phase (n7 - p7), a half or whole period ahead, so the
+* clock pulses that slow the ring cannot move the instants off their
+* planned offsets.
+bselect select 0 v=v(xs.n7)-v(xs.p7)
+aselect [select] [high7] ring_logic
+alow7   high7 low7 invert
 .if (half == 1)
-atrigr  low0  trig_rise buffer0
-atrigf  high0 trig_fall buffer0
+atrigr  low7  trig_rise buffer0
+atrigf  high7 trig_fall buffer0
 .else
-atrigr  high0 trig_rise buffer0
-atrigf  low0  trig_fall buffer0
+atrigr  high7 trig_rise buffer0
+atrigf  low7  trig_fall buffer0
 .endif
 apullup one pullup
 .model pullup     d_pullup
@@ -139,30 +114,30 @@ rdone done 0 1meg
 .model or_clock d_or (rise_delay=1e-12 fall_delay=1e-12)
 aclockor [dbase q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 fl1 fl2 fl3] dclock or_clock
 
-* phases 1 to 7, sampled ideally
+* phases 0 to 6, sampled ideally
 * Their amplifiers stay as input stages in the bank, so their decisions are
 * taken by ideal latches as long after the pin instant as the planned
-* centre lies before the crossing, near where the phase-0 amplifier flips.
+* centre lies before the crossing, near where the phase-7 amplifier flips.
 * A latch off by some picoseconds moves the fine code by one step at most,
 * which the score allows.
+bphase0 phase0 0 v=v(xs.p0)-v(xs.n0)
 bphase1 phase1 0 v=v(xs.p1)-v(xs.n1)
 bphase2 phase2 0 v=v(xs.p2)-v(xs.n2)
 bphase3 phase3 0 v=v(xs.p3)-v(xs.n3)
 bphase4 phase4 0 v=v(xs.p4)-v(xs.n4)
 bphase5 phase5 0 v=v(xs.p5)-v(xs.n5)
 bphase6 phase6 0 v=v(xs.p6)-v(xs.n6)
-bphase7 phase7 0 v=v(xs.p7)-v(xs.n7)
-aphases [phase1 phase2 phase3 phase4 phase5 phase6 phase7] [high1 high2 high3 high4 high5 high6 high7] ring_logic
+aphases [phase0 phase1 phase2 phase3 phase4 phase5 phase6] [high0 high1 high2 high3 high4 high5 high6] ring_logic
 .model aperture d_buffer (rise_delay={tap} fall_delay={tap})
 .model fine_latch d_dff (clk_delay=100e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
 asample dclock sample aperture
+afine0 high0 sample NULL NULL df0 NULL fine_latch
 afine1 high1 sample NULL NULL df1 NULL fine_latch
 afine2 high2 sample NULL NULL df2 NULL fine_latch
 afine3 high3 sample NULL NULL df3 NULL fine_latch
 afine4 high4 sample NULL NULL df4 NULL fine_latch
 afine5 high5 sample NULL NULL df5 NULL fine_latch
 afine6 high6 sample NULL NULL df6 NULL fine_latch
-afine7 high7 sample NULL NULL df7 NULL fine_latch
 
 * readout
 * The co-simulated readout cannot be restarted after a transient, so it is
@@ -171,8 +146,8 @@ afine7 high7 sample NULL NULL df7 NULL fine_latch
 * reversal when a transient step is retried across one of them.
 .model to_analog dac_bridge (out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise=20e-12 t_fall=20e-12)
 .model readout   d_cosim    (simulation="ivlng" delay=1e-12 sim_args=["$ROOT/build/cosim/readout_cosim"])
-abridge_in [clk rst_n f0 ca4 ca3 ca2 ca1 cb4 cb3 cb2 cb1]
-+          [dclk drst df0 da4 da3 da2 da1 db4 db3 db2 db1] clock_logic
+abridge_in [clk rst_n f7 ca4 ca3 ca2 ca1 cb4 cb3 cb2 cb1]
++          [dclk drst df7 da4 da3 da2 da1 db4 db3 db2 db1] clock_logic
 areadout   [dclk drst df7 df6 df5 df4 df3 df2 df1 df0 da4 da3 da2 da1 db4 db3 db2 db1]
 +          [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dvalid] readout
 abridge_out [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dvalid] [c7 c6 c5 c4 c3 c2 c1 c0 valid] to_analog
@@ -197,21 +172,21 @@ option reltol=1e-3
 set xtrtol=7
 
 * pass 1: clock lag and ring period
-* lag runs from a digital clock edge to its crossing at the phase-0
+* lag runs from a digital clock edge to its crossing at the phase-7
 * amplifier's pin. The period is taken a nanosecond after the base pulse,
 * once the ring has recovered from it.
-save v(clk_src) v(half) v(xs.xbank.clk0) v(xs.p0) v(xs.n0)
-tran 20p 9.6n 0 uic
+save v(clk_src) v(half) v(xs.xbank.clk7) v(xs.p7) v(xs.n7)
+tran 20p 8n 0 uic
 meas tran tsource when v(clk_src)=v(half) rise=1
-meas tran tpin when v(xs.xbank.clk0)=v(half) rise=1
-meas tran tfirst when v(xs.p0)=v(xs.n0) td=5.2n rise=1
-meas tran tthird when v(xs.p0)=v(xs.n0) td=5.2n rise=3
-meas tran tfall1 when v(xs.p0)=v(xs.n0) td=5.2n fall=1
-meas tran tfall2 when v(xs.p0)=v(xs.n0) td=5.2n fall=2
+meas tran tpin when v(xs.xbank.clk7)=v(half) rise=1
+meas tran tfirst when v(xs.n7)=v(xs.p7) td=5.2n rise=1
+meas tran tsecond when v(xs.n7)=v(xs.p7) td=5.2n rise=2
+meas tran tfall1 when v(xs.n7)=v(xs.p7) td=5.2n fall=1
+meas tran tfall2 when v(xs.n7)=v(xs.p7) td=5.2n fall=2
 let lag = tpin - tsource + 50p
-let period = (tthird - tfirst)/2
+let period = tsecond - tfirst
 
-* phase 0's high and low times differ by some tens of picoseconds
+* the clock phase's high and low times differ by some tens of picoseconds
 let high = tfall1 - tfirst
 if high lt 0
   let high = tfall2 - tfirst
@@ -234,8 +209,8 @@ end
 echo "trigger_half_periods = $&halves"
 
 * pass 2 instants
-* The first eight instants belong to rising phase-0 crossings and the last
-* eight to falling ones, which keeps them closer than alternate kinds. The
+* The first eight instants belong to rising crossings of n7 - p7, which
+* toggle A, and the last eight to falling ones, which keeps them closer than alternate kinds. The
 * eight of a kind are planned 11 ps apart within 38.5 ps of the centre.
 * They land up to some 20 ps later, because a trigger crossing is seen at
 * the first time point past it, so at the slow corners (centre 70 ps before
@@ -279,9 +254,9 @@ let tend = 3.2n + 16*(spacing + 2*period + longest) + 7n + lag
 * pass 2, with the readout, stopped once the flush has ended
 alterparam pass = 2
 reset
-save v(clk) v(half) v(valid) v(f0) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(done) v(xs.xbank.clk0) v(xs.qa1) v(xs.qab1) v(xs.qb1) v(xs.qbb1) v(xs.p0) v(xs.p1) v(xs.p2) v(xs.p3) v(xs.p4) v(xs.p5) v(xs.p6) v(xs.p7) v(xs.n0) v(xs.n1) v(xs.n2) v(xs.n3) v(xs.n4) v(xs.n5) v(xs.n6) v(xs.n7)
+save v(clk) v(half) v(valid) v(f7) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(done) v(xs.xbank.clk7) v(xs.qa1) v(xs.qab1) v(xs.qb1) v(xs.qbb1) v(xs.p0) v(xs.p1) v(xs.p2) v(xs.p3) v(xs.p4) v(xs.p5) v(xs.p6) v(xs.p7) v(xs.n0) v(xs.n1) v(xs.n2) v(xs.n3) v(xs.n4) v(xs.n5) v(xs.n6) v(xs.n7)
 stop when v(done) > 0.5
 tran 20p $&tend 0 uic
-wrdata mc_wave v(clk) v(half) v(valid) v(f0) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(xs.xbank.clk0) v(xs.qa1) v(xs.qab1) v(xs.qb1) v(xs.qbb1) v(xs.p0) v(xs.p1) v(xs.p2) v(xs.p3) v(xs.p4) v(xs.p5) v(xs.p6) v(xs.p7) v(xs.n0) v(xs.n1) v(xs.n2) v(xs.n3) v(xs.n4) v(xs.n5) v(xs.n6) v(xs.n7)
+wrdata mc_wave v(clk) v(half) v(valid) v(f7) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(xs.xbank.clk7) v(xs.qa1) v(xs.qab1) v(xs.qb1) v(xs.qbb1) v(xs.p0) v(xs.p1) v(xs.p2) v(xs.p3) v(xs.p4) v(xs.p5) v(xs.p6) v(xs.p7) v(xs.n0) v(xs.n1) v(xs.n2) v(xs.n3) v(xs.n4) v(xs.n5) v(xs.n6) v(xs.n7)
 .endc
 .end

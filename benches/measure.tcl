@@ -8,8 +8,8 @@ package provide measure 1.0
 namespace eval measure {
     namespace export read_table column window value_at difference \
         crossings ring_check slips code_error power_mw settle_fraction \
-        start_time swing ring_phase sample_codes decision_errors \
-        sample_errors worst median mean
+        start_time swing leave_time handover flip ring_phase sample_codes \
+        decision_errors sample_errors worst median mean
 }
 
 # =============================================================================
@@ -552,6 +552,101 @@ proc measure::leave_time {times values t0} {
         set va $vb
     }
     return {}
+}
+
+# Hand-over of the counter at sampling instants near the crossings of its
+# clock phase. A rising crossing toggles A and a falling one B. levels holds
+# the clock phase as the selecting amplifier read it at each instant, 1 high
+# and 0 low. Each instant belongs to its nearest crossing, and a reading of
+# the level from before that crossing is old. An old reading selects the
+# counter that the crossing toggles, so that counter must hold. Its old
+# level is taken at the crossing of the other kind before, and hold runs
+# from the instant until the counter leaves 90% of that level, negative
+# where it left first. Returns one {edge kind offset read hold} per
+# instant, kind rise or fall, offset the instant less the edge and hold
+# empty for a new reading.
+proc measure::handover {times clock bit_a bit_b instants levels} {
+    Series handover $times $clock $bit_a $bit_b
+    set count [Numbers handover instants $instants 1]
+    if {[llength $levels] != $count} {
+        Fail handover "$count instants against [llength $levels] levels"
+    }
+    foreach level $levels {
+        if {$level ni {0 1}} {
+            Fail handover "level \"$level\" is neither 0 nor 1"
+        }
+    }
+    set rises [Crossings $times $clock 0.0 rise]
+    set falls [Crossings $times $clock 0.0 fall]
+    if {![llength $rises] || ![llength $falls]} {
+        Fail handover "clock phase has [llength $rises] rising and [llength $falls] falling crossings"
+    }
+    set edges [lsort -real -index 0 [concat [lmap e $rises {list $e rise}] \
+                                             [lmap e $falls {list $e fall}]]]
+
+    set result {}
+    foreach t $instants level $levels {
+        if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+            Fail handover "instant $t leaves the record"
+        }
+
+        # nearest crossing and the one before it
+        set nearest 0
+        for {set e 1} {$e < [llength $edges]} {incr e} {
+            if {abs([lindex $edges $e 0] - $t) < abs([lindex $edges $nearest 0] - $t)} {
+                set nearest $e
+            }
+        }
+        lassign [lindex $edges $nearest] edge kind
+        set after [expr {$kind eq "rise" ? 1 : 0}]
+        if {$level == $after} {
+            lappend result [list $edge $kind [expr {$t - $edge}] new {}]
+            continue
+        }
+
+        # old reading: the toggled counter's hold
+        if {$nearest == 0} {
+            Fail handover "no crossing before the $kind crossing at [Nanoseconds $edge], so the old level is unknown"
+        }
+        set before [lindex $edges $nearest-1 0]
+        set bit [expr {$kind eq "rise" ? $bit_a : $bit_b}]
+        set leave [leave_time $times $bit $before]
+        if {$leave eq {}} {
+            Fail handover "counter [expr {$kind eq "rise" ? "A" : "B"}] never leaves its level after [Nanoseconds $before]"
+        }
+        lappend result [list $edge $kind [expr {$t - $edge}] old [expr {$leave - $t}]]
+    }
+    return $result
+}
+
+# Where the selecting amplifier's reading turns from old to new on one kind
+# of edge: the offset midway between the latest old reading and the
+# earliest new one among the entries of handover. Empty where that kind was
+# not read on both sides.
+proc measure::flip {entries kind} {
+    if {$kind ni {rise fall}} {
+        Fail flip "kind must be rise or fall, not \"$kind\""
+    }
+    set old {}
+    set new {}
+    foreach entry $entries {
+        if {[llength $entry] != 5} {
+            Fail flip "entry \"$entry\" is not {edge kind offset read hold}"
+        }
+        lassign $entry edge which offset read hold
+        if {$which ne $kind} {
+            continue
+        }
+        switch -- $read {
+            old     { lappend old $offset }
+            new     { lappend new $offset }
+            default { Fail flip "reading \"$read\" is neither old nor new" }
+        }
+    }
+    if {![llength $old] || ![llength $new]} {
+        return {}
+    }
+    expr {([tcl::mathfunc::max {*}$old] + [tcl::mathfunc::min {*}$new]) / 2.0}
 }
 
 # =============================================================================

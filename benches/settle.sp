@@ -27,16 +27,16 @@ xtap p7 n7 0 tap_route
 xroute qa1 qa2 qa3 qa4 qab1 qab2 qab3 qab4
 + qb1 qb2 qb3 qb4 qbb1 qbb2 qbb3 qbb4 0 bank_route
 
-* sense amplifiers on phase 0 and the counter bits
-xbank p0 qb1 qa1 qb2 qa2 qb3 qa3 qb4 qa4
-+ n0 qbb1 qab1 qbb2 qab2 qbb3 qab3 qbb4 qab4
-+ p1 p2 p3 p4 p5 p6 p7 n1 n2 n3 n4 n5 n6 n7
+* sense amplifiers on phase 7 and the counter bits
+xbank p7 qb1 qa1 qb2 qa2 qb3 qa3 qb4 qa4
++ n7 qbb1 qab1 qbb2 qab2 qbb3 qab3 qbb4 qab4
++ p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6
 + clk
-+ f0 cb1 ca1 cb2 ca2 cb3 ca3 cb4 ca4
++ f7 cb1 ca1 cb2 ca2 cb3 ca3 cb4 ca4
 + vdd 0 bank_nine
 
 * readout input load estimate
-xcf0  f0  0 cparasitic c=5f
+xcf7  f7  0 cparasitic c=5f
 xcca1 ca1 0 cparasitic c=5f
 xcca2 ca2 0 cparasitic c=5f
 xcca3 ca3 0 cparasitic c=5f

@@ -18,6 +18,27 @@ proc slice_ring_ok {table t0 t1 least} {
     expr {[dict get $check bad_cycles] == 0 && [dict get $check cycles] >= $least}
 }
 
+# State of the ring over [t0, t1]: runs where it completes at least least
+# cycles in fundamental order, stopped where no phase crosses zero at all,
+# and disordered otherwise.
+proc slice_ring_state {table t0 t1 least} {
+    lassign [slice_phases $table] p n
+    set times [measure::column $table time]
+    set check [measure::ring_check $times $p $n $t0 $t1 $least]
+    if {[dict get $check bad_cycles] == 0 && [dict get $check cycles] >= $least} {
+        return runs
+    }
+    set window [measure::window $table $t0 $t1]
+    lassign [slice_phases $window] p n
+    set times [measure::column $window time]
+    foreach plus $p minus $n {
+        if {[llength [measure::crossings $times [measure::difference $plus $minus] 0.0 both]]} {
+            return disordered
+        }
+    }
+    return stopped
+}
+
 # Codes d(k) whose two samples both lie in [t0, t1]. The code read in the
 # clock period that starts at rising edge m is s(m-2) - s(m-3), taken by the
 # sense amplifiers at edges m-3 and m-2.

@@ -50,5 +50,6 @@ test-logic:
 test-measure:
 	$(TCLSH) tests/measure_test.tcl
 	$(TCLSH) tests/slice_codes_test.tcl
+	$(TCLSH) tests/hold_test.tcl
 	$(TCLSH) tests/counter_lock_test.tcl
 	$(TCLSH) tests/model_test.tcl

@@ -48,7 +48,7 @@ signoff: cosim layout
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: test-measure test-logic test-sndr signoff
+test: test-measure test-logic test-sndr test-pair signoff
 
 # numpy's OpenBLAS starts a thread a core at import, and the tests need one.
 test-sndr:

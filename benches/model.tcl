@@ -245,22 +245,39 @@ foreach fit_order $orders {
     parameters params_$fit_order [model::fit $us $curve $fit_order]
 }
 
-# agreement with the transistors
-set text [run_model [list +params=params_$order +mode=agreement +agree=[join $agree ,]]]
+# agreement with the transistors; both slices read the same file
+set text [run_model [list +params_positive=params_$order +params_negative=params_$order \
+                         +mode=agreement +agree=[join $agree ,]]]
 set model {}
 foreach v $agree {
     dict set model [format %.2f $v] [logged $text model_code_[label $v]]
 }
 puts [format "code_error_pct = %.3f" [model::code_error_pct $transistor $model]]
 
-# SNDR at the order taken, one less and one more
+# SNDR of the matched pair at the order taken, one less and one more, each
+# with the full cubic fitted to its own static transfer
 foreach fit_order $orders name {sndr_db sndr_db_order_less sndr_db_order_more} {
-    set text [run_model [list +params=params_$fit_order +mode=tone +out=record_$fit_order]]
-    foreach line [split $text \n] {
+    set text [run_model [list +params_positive=params_$fit_order +params_negative=params_$fit_order \
+                             +mode=tone +out=difference_$fit_order]]
+    lassign [model::static_transfer $text 17] vds ys others
+    foreach line $others {
         puts "order $fit_order model: $line"
     }
+    set coefficients [model::correction $ys $vds]
+    puts "order $fit_order correction: [join [lmap c $coefficients {format %.6e $c}] { }],\
+          worst residual [format %.3e [model::correction_residual $coefficients $ys $vds]] V"
+
+    set channel [open difference_$fit_order]
+    set difference [split [string trim [read $channel]] \n]
+    close $channel
+    set channel [open record_$fit_order w]
+    foreach value [model::correct $coefficients $difference] {
+        puts $channel [format %.9e $value]
+    }
+    close $channel
+
     set spectrum [expr {$fit_order == $order ? "spectrum.dat" : "spectrum_$fit_order.dat"}]
-    if {[catch {exec python3 [file join $root benches sndr.py] record_$fit_order \
+    if {[catch {exec env OPENBLAS_NUM_THREADS=1 python3 [file join $root benches sndr.py] record_$fit_order \
                     --fs 125e6 --bin 31 --band 2e6 --spectrum $spectrum 2>@1} result]} {
         puts "SNDR of the order-$fit_order record failed: $result"
         exit 1

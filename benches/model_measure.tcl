@@ -52,6 +52,60 @@ proc model::frequency {times phase t0 t1 least} {
     expr {$cycles / ([lindex $rises end] - [lindex $rises 0])}
 }
 
+# Mean frequency of a ring over whole periods inside [t0, t1], from its
+# sixteen edges ({time index} pairs from measure::RingEdges). Every span of
+# the most whole periods that fits is averaged, whichever edge it starts on.
+proc model::edge_frequency {edges t0 t1 least} {
+    set times {}
+    set previous {}
+    foreach edge $edges {
+        lassign $edge t j
+        if {$t < $t0 || $t > $t1} {
+            continue
+        }
+        if {$previous ne {} && $j != ($previous + 1) % 16} {
+            measure::Fail edge_frequency "edge $j follows edge $previous at [measure::Nanoseconds $t], out of the ring's order"
+        }
+        lappend times $t
+        set previous $j
+    }
+    set periods [expr {max([llength $times] - 1, 0) / 16}]
+    if {$periods < $least} {
+        measure::Fail edge_frequency "[llength $times] edges, so $periods whole periods, in [measure::Nanoseconds $t0] to [measure::Nanoseconds $t1], $least needed"
+    }
+    set step [expr {16 * $periods}]
+    set sum 0.0
+    set spans 0
+    for {set i 0} {$i + $step < [llength $times]} {incr i} {
+        set sum [expr {$sum + $periods / ([lindex $times $i+$step] - [lindex $times $i])}]
+        incr spans
+    }
+    expr {$sum / $spans}
+}
+
+# Frequency at each level of a stepped input from one ring's phases. The
+# ring must run in fundamental order from start to the record's end, and
+# exactly count levels must be found. Each level is measured from settle
+# after its start, the first from start. Returns a list of {v f t0 t1}.
+proc model::step_curve {times source phases_p phases_n count start settle least} {
+    set check [measure::ring_check $times $phases_p $phases_n $start [lindex $times end]]
+    if {[dict get $check bad_cycles] > 0} {
+        measure::Fail step_curve "ring out of fundamental order or stopped, [dict get $check bad_cycles] bad cycles of [dict get $check cycles]"
+    }
+    set levels [levels $times $source 1e-9]
+    if {[llength $levels] != $count} {
+        measure::Fail step_curve "[llength $levels] input levels, $count expected"
+    }
+    set edges [measure::RingEdges step_curve $times $phases_p $phases_n]
+    set result {}
+    foreach level $levels {
+        lassign $level v t0 t1
+        set t0 [expr {$result eq {} ? max($t0, $start) : $t0 + $settle}]
+        lappend result [list $v [edge_frequency $edges $t0 $t1 $least] $t0 $t1]
+    }
+    return $result
+}
+
 # Normalised input u = (v - 0.4) / 0.4, so the full scale is -1 to 1
 proc model::normalised {v} {
     expr {($v - 0.4) / 0.4}
@@ -107,6 +161,78 @@ proc model::choose_order {us values floor top} {
             return [list $order $worst]
         }
     }
+}
+
+# =============================================================================
+# Pair correction
+# =============================================================================
+
+# Least-squares correction vd = b0 + b1 y + b2 y^2 + b3 y^3 of a pair's
+# static transfer, code differences ys at inputs vds; with odd set, the
+# landed form b1 y + b3 y^3. Returns {b0 b1 b2 b3}. The differences are
+# scaled to unit range for the fit, which keeps the matrix well conditioned.
+proc model::correction {ys vds {odd 0}} {
+    measure::Numbers correction differences $ys 1
+    measure::Numbers correction inputs $vds 1
+    if {[llength $ys] != [llength $vds]} {
+        measure::Fail correction "[llength $ys] differences against [llength $vds] inputs"
+    }
+    set powers [expr {$odd ? {1 3} : {0 1 2 3}}]
+    if {[llength $ys] <= [llength $powers]} {
+        measure::Fail correction "[llength $ys] points cannot fix [llength $powers] coefficients"
+    }
+    set scale [tcl::mathfunc::max {*}[lmap y $ys {expr {abs($y)}}]]
+    if {[tcl::mathfunc::min {*}$ys] == [tcl::mathfunc::max {*}$ys]} {
+        measure::Fail correction "the static transfer is flat"
+    }
+    set rows [lmap y $ys {
+        set z [expr {$y / $scale}]
+        lmap k $powers {expr {$z ** $k}}
+    }]
+    set fitted [math::linearalgebra::leastSquaresSVD $rows $vds]
+    set coefficients {0.0 0.0 0.0 0.0}
+    foreach k $powers a $fitted {
+        lset coefficients $k [expr {$a / $scale ** $k}]
+    }
+    return $coefficients
+}
+
+# Points of a static transfer among the model testbench's lines, each
+# "static VD MEAN". Returns {vds ys others}, others the remaining lines.
+proc model::static_transfer {text count} {
+    set vds {}
+    set ys {}
+    set others {}
+    foreach line [split $text \n] {
+        if {[regexp {^static (\S+) (\S+)$} $line -> v y]} {
+            lappend vds $v
+            lappend ys $y
+        } elseif {[string trim $line] ne ""} {
+            lappend others $line
+        }
+    }
+    if {[llength $vds] != $count} {
+        measure::Fail static_transfer "[llength $vds] points of the static transfer, $count expected"
+    }
+    measure::Numbers static_transfer inputs $vds 1
+    measure::Numbers static_transfer differences $ys 1
+    list $vds $ys $others
+}
+
+# Corrected values of a list of code differences
+proc model::correct {coefficients ys} {
+    measure::Numbers correct coefficients $coefficients 1
+    measure::Numbers correct differences $ys 1
+    lmap y $ys {evaluate $coefficients $y}
+}
+
+# Worst absolute residual of a correction over the static transfer
+proc model::correction_residual {coefficients ys vds} {
+    set worst 0.0
+    foreach y $ys v $vds {
+        set worst [expr {max($worst, abs([evaluate $coefficients $y] - $v))}]
+    }
+    return $worst
 }
 
 # =============================================================================
@@ -172,6 +298,51 @@ proc model::delays {times reference reference_level node node_level windows} {
         measure::Fail delays "no crossing of the node inside the windows"
     }
     list [measure::mean $found] [measure::worst $found max] [llength $found]
+}
+
+# Worst delay from the reference's last crossing to a crossing of any of the
+# nodes inside the windows, with the number of crossings found. A node that
+# does not cross is left out, but one crossing at least must be found.
+proc model::worst_delay {times reference reference_level nodes node_level windows} {
+    set references [measure::crossings $times $reference $reference_level both]
+    set worst {}
+    set count 0
+    foreach node $nodes {
+        foreach t [measure::crossings $times $node $node_level both] {
+            if {![Inside $t $windows]} {
+                continue
+            }
+            set before {}
+            foreach r $references {
+                if {$r > $t} {
+                    break
+                }
+                set before $r
+            }
+            if {$before eq {}} {
+                continue
+            }
+            set delay [expr {$t - $before}]
+            if {$worst eq {} || $delay > $worst} {
+                set worst $delay
+            }
+            incr count
+        }
+    }
+    if {$count == 0} {
+        measure::Fail worst_delay "no crossing of any node inside the windows"
+    }
+    list $worst $count
+}
+
+proc model::Inside {t windows} {
+    foreach window $windows {
+        lassign $window t0 t1
+        if {$t >= $t0 && $t <= $t1} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # Worst relative error of the model's mean codes against the transistors',

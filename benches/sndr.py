@@ -139,6 +139,22 @@ def decibel(ratio):
     return float(10 * np.log10(ratio))
 
 
+# Level of harmonics 2 to highest against the tone, in dBc, each at its bin
+# folded into the first Nyquist zone, in or out of band
+def harmonics(result, highest):
+    if int(highest) != highest or highest < 2:
+        raise RecordError(f"highest harmonic {highest} must be a whole "
+                          "number of 2 or more")
+    length = 2 * (len(result.power) - 1)
+    levels = {}
+    for order in range(2, int(highest) + 1):
+        folded = order * result.tone_bin % length
+        folded = min(folded, length - folded)
+        relative = max(result.power[folded] / result.signal, 1e-30)
+        levels[order] = decibel(relative)
+    return levels
+
+
 # =============================================================================
 # Spectrum for plots
 # =============================================================================
@@ -177,12 +193,17 @@ def main(arguments=None):
                         help="samples the record must hold")
     parser.add_argument("--spectrum", metavar="FILE",
                         help="write bin, frequency and dB to the tone")
+    parser.add_argument("--harmonics", type=int, metavar="N",
+                        help="also print harmonics 2 to N in dBc")
     options = parser.parse_args(arguments)
 
     try:
         record = read_record(options.record, options.length)
         result = measure(record, options.fs, options.tone_bin, options.band,
                          options.length)
+        levels = {}
+        if options.harmonics is not None:
+            levels = harmonics(result, options.harmonics)
         if options.spectrum:
             write_spectrum(options.spectrum, result)
     except RecordError as error:
@@ -194,6 +215,8 @@ def main(arguments=None):
         return 1
 
     print(f"sndr_db = {result.sndr_db:.3f}")
+    for order, level in levels.items():
+        print(f"hd{order}_dbc = {level:.3f}")
     return 0
 
 

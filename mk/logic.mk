@@ -12,7 +12,7 @@ COSIM_OBJ   := build/cosim/readout_cosim
 MODEL_RTL   := model/model_tb.sv model/pair_model.sv model/slice_model.sv $(READOUT_RTL)
 MODEL_OBJ   := build/model/model_tb
 
-.PHONY: cosim model-tb logic test-logic test-measure
+.PHONY: cosim model-tb logic test-logic test-measure test-pair
 
 # =============================================================================
 # Co-simulation object
@@ -29,7 +29,8 @@ $(COSIM_OBJ): $(COSIM_RTL)
 # Slice model
 # =============================================================================
 
-# Run as $(VVP) -n $(MODEL_OBJ) +params=FILE +mode=agreement|tone +out=FILE
+# Run as $(VVP) -n $(MODEL_OBJ) +params_positive=FILE +params_negative=FILE
+# +mode=agreement|transfer|tone +out=FILE, or with +params=FILE for both
 model-tb: $(MODEL_OBJ)
 
 $(MODEL_OBJ): $(MODEL_RTL)
@@ -52,3 +53,8 @@ test-measure:
 	$(TCLSH) tests/slice_codes_test.tcl
 	$(TCLSH) tests/counter_lock_test.tcl
 	$(TCLSH) tests/model_test.tcl
+
+# The pair bench's curves and correction, and the model pair in Icarus; the
+# correction's records go through benches/sndr.py
+test-pair:
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(TCLSH) tests/pair_test.tcl

@@ -27,20 +27,14 @@ module model_tb;
     logic   clk   = 1'b0;
     logic   rst_n = 1'b0;
     real    vd    = 0.0;
-    real    b1    = 0.0;
-    real    b3    = 0.0;
     integer difference;
-    real    corrected;
     logic   valid;
 
     pair_model #(.SEED_POSITIVE(101), .SEED_NEGATIVE(202), .VCM(VCM)) pair (
         .vd         (vd),
         .clk        (clk),
         .rst_n      (rst_n),
-        .b1         (b1),
-        .b3         (b3),
         .difference (difference),
-        .corrected  (corrected),
         .valid      (valid)
     );
 
@@ -154,53 +148,22 @@ module model_tb;
         end
     endtask
 
-    real inputs [POINTS];
-    real means  [POINTS];
+    // Static transfer, one line "static VD MEAN" a point
+    task automatic transfer();
+        real v;
+        real mean;
+        for (int i = 0; i < POINTS; i++) begin
+            v = -0.8 + 1.6 * i / (POINTS - 1);
+            pair_mean(v, mean);
+            $display("static %.6f %.6f", v, mean);
+        end
+    endtask
 
+    // Code difference over a coherent tone, bin 31 of 16384, one a line
     task automatic tone(input string out_name);
-        real    syy, sy4, sy6, sxy, sxy3;
-        real    determinant;
-        real    residual;
-        real    worst;
-        real    y;
         integer out;
         integer written;
 
-        // static transfer
-        for (int i = 0; i < POINTS; i++) begin
-            inputs[i] = -0.8 + 1.6 * i / (POINTS - 1);
-            pair_mean(inputs[i], y);
-            means[i] = y;
-            $display("static_y_%s = %.4f", label(inputs[i]), means[i]);
-        end
-
-        // least squares of vd = b1 y + b3 y^3
-        syy = 0.0; sy4 = 0.0; sy6 = 0.0; sxy = 0.0; sxy3 = 0.0;
-        for (int i = 0; i < POINTS; i++) begin
-            y    = means[i];
-            syy  = syy  + y * y;
-            sy4  = sy4  + y ** 4;
-            sy6  = sy6  + y ** 6;
-            sxy  = sxy  + inputs[i] * y;
-            sxy3 = sxy3 + inputs[i] * y ** 3;
-        end
-        determinant = syy * sy6 - sy4 * sy4;
-        if (determinant == 0.0)
-            $fatal(1, "model_tb: static transfer gives a singular fit");
-        b1 = (sxy * sy6 - sy4 * sxy3) / determinant;
-        b3 = (syy * sxy3 - sy4 * sxy) / determinant;
-
-        worst = 0.0;
-        for (int i = 0; i < POINTS; i++) begin
-            residual = inputs[i] - b1 * means[i] - b3 * means[i] ** 3;
-            if ((residual < 0.0 ? -residual : residual) > worst)
-                worst = (residual < 0.0) ? -residual : residual;
-        end
-        $display("fit_b1 = %.9e", b1);
-        $display("fit_b3 = %.9e", b3);
-        $display("fit_worst_residual_v = %.6e", worst);
-
-        // coherent tone, bin 31 of 16384
         out = $fopen(out_name, "w");
         if (out == 0)
             $fatal(1, "model_tb: cannot write %s", out_name);
@@ -214,7 +177,7 @@ module model_tb;
         repeat (RECORD) begin
             @(negedge clk);
             expect_valid("tone");
-            $fdisplay(out, "%.9e", corrected);
+            $fdisplay(out, "%0d", difference);
             written = written + 1;
         end
         $fclose(out);
@@ -232,16 +195,19 @@ module model_tb;
         string out_name;
 
         if (!$value$plusargs("mode=%s", mode))
-            $fatal(1, "model_tb: no +mode=agreement|tone given");
+            $fatal(1, "model_tb: no +mode=agreement|transfer|tone given");
+        if (mode == "tone" && !$value$plusargs("out=%s", out_name))
+            $fatal(1, "model_tb: tone mode needs +out=FILE");
 
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
 
         if (mode == "agreement")
             agreement();
+        else if (mode == "transfer")
+            transfer();
         else if (mode == "tone") begin
-            if (!$value$plusargs("out=%s", out_name))
-                $fatal(1, "model_tb: tone mode needs +out=FILE");
+            transfer();
             tone(out_name);
         end
         else

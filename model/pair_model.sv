@@ -12,10 +12,7 @@ module pair_model #(
     input  real    vd,
     input  logic   clk,
     input  logic   rst_n,
-    input  real    b1,
-    input  real    b3,
     output integer difference,
-    output real    corrected,
     output logic   valid
 );
 
@@ -33,7 +30,9 @@ module pair_model #(
     assign vin_positive = VCM + vd / 2.0;
     assign vin_negative = VCM - vd / 2.0;
 
-    slice_model #(.SEED(SEED_POSITIVE)) positive (
+    // Each slice reads its own parameter file (+params_positive=FILE and
+    // +params_negative=FILE), so the two can carry different curves.
+    slice_model #(.SEED(SEED_POSITIVE), .PARAMS("params_positive")) positive (
         .vin     (vin_positive),
         .clk     (clk),
         .rst_n   (rst_n),
@@ -43,7 +42,7 @@ module pair_model #(
         .bubbled (bubbled_positive)
     );
 
-    slice_model #(.SEED(SEED_NEGATIVE)) negative (
+    slice_model #(.SEED(SEED_NEGATIVE), .PARAMS("params_negative")) negative (
         .vin     (vin_negative),
         .clk     (clk),
         .rst_n   (rst_n),
@@ -53,10 +52,9 @@ module pair_model #(
         .bubbled (bubbled_negative)
     );
 
-    // Third-order odd correction
+    // Code difference; the benches fit and apply the correction
     always @* begin
         difference = $signed({1'b0, code_positive}) - $signed({1'b0, code_negative});
-        corrected  = b1 * difference + b3 * difference * difference * difference;
         valid      = valid_positive & valid_negative;
     end
 

@@ -6,7 +6,8 @@
 
 module slice_model #(
     parameter integer SEED    = 1,
-    parameter real    STEP_NS = 1.0
+    parameter real    STEP_NS = 1.0,
+    parameter string  PARAMS  = "params"
 ) (
     input  real        vin,
     input  logic       clk,
@@ -42,8 +43,11 @@ module slice_model #(
         integer fields;
         real    value [0:MAX_ORDER + 1];
 
-        if (!$value$plusargs("params=%s", file_name))
-            $fatal(1, "slice_model: no +params=FILE given");
+        // A slice without its own file takes the shared +params= one, so
+        // a pair can also be run matched.
+        if (!$value$plusargs({PARAMS, "=%s"}, file_name)
+            && !$value$plusargs("params=%s", file_name))
+            $fatal(1, "slice_model: no +%s=FILE or +params=FILE given", PARAMS);
         file = $fopen(file_name, "r");
         if (file == 0)
             $fatal(1, "slice_model: cannot open %s", file_name);

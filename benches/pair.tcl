@@ -143,7 +143,8 @@ foreach slice $slices {
 # Jitter estimates
 # =============================================================================
 
-# One delay cell at each slice's own rail, divided by that ring's own slope
+# One delay cell at each slice's own rail, divided by that ring's own
+# slope. The cell is the same instance, with the same draw, in both runs.
 foreach slice $slices {
     set text [simulate pair_noise_$slice benches/model_noise.sp [list vtune_v [format %.6f $vtune($slice)]]]
     set noise [logged $text onoise_total]
@@ -161,6 +162,8 @@ foreach slice $slices {
 # Counter and amplifier delays
 # =============================================================================
 
+# One slice gives the delays to both. They set when the model's counter
+# toggles and its decisions arrive, which moves no code.
 simulate pair_slice benches/pair_slice.sp
 set table [measure::read_table pair_slice]
 set times [measure::column $table time]
@@ -182,6 +185,8 @@ foreach bit {2 3 4} {
         lappend later [lindex [model::delays $times $enable $level [measure::column $table v(xs.q$half$bit)] $level $windows] 0]
     }
 }
+# The bank decides at three clock edges only, so the worst is taken over
+# whichever phase outputs toggle.
 lassign [model::worst_delay $times [measure::column $table v(xs.xbank.clk0)] $level \
              [lmap k {0 1 2 3 4 5 6 7} {measure::column $table v(f$k)}] $level $windows] resolve decisions
 set bit1 [measure::mean $first]

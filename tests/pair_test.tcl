@@ -296,11 +296,29 @@ set model_object [file join $work model_tb]
 exec iverilog -g2012 -o $model_object -s model_tb {*}[lsort [glob [file join $root model *.sv]]] \
     [file join $root rtl readout.sv]
 
-proc pair_transfer {positive negative} {
+proc pair_transfer {positive negative {object {}}} {
+    if {$object eq {}} {
+        set object $::model_object
+    }
     set cases [file join $::root tests cases pair]
-    set text [exec vvp -n $::model_object +params_positive=[file join $cases $positive] \
+    set text [exec vvp -n $object +params_positive=[file join $cases $positive] \
                   +params_negative=[file join $cases $negative] +mode=transfer 2>@1]
     lrange [model::static_transfer $text 17] 0 1
+}
+
+# Model testbench built from a copy of model/ with a planted bug applied
+proc patched_model {name} {
+    set copy [file join $::work $name]
+    file delete -force $copy
+    file mkdir $copy
+    file copy [file join $::root model] $copy
+    if {[catch {exec patch -p1 -s -d $copy < [file join $::root tests cases pair $name.patch]} message]} {
+        error "patch $name does not apply: $message"
+    }
+    set object [file join $copy model_tb]
+    exec iverilog -g2012 -o $object -s model_tb {*}[lsort [glob [file join $copy model *.sv]]] \
+        [file join $::root rtl readout.sv]
+    return $object
 }
 
 lassign [pair_transfer fast.params slow.params] transfer_vds forward
@@ -325,7 +343,12 @@ test pair-26 {offset and square of the correction change sign with the order} -b
          [near [expr {$b0_forward / -$b0_reverse}] 1.0 0.02] [near [expr {$b1_forward / $b1_reverse}] 1.0 1e-3]
 } -result {1 1 1 1}
 
-test pair-27 {a slice without its own file stops the model} -body {
+test pair-27 {a negative slice that reads the positive file shows no offset} -body {
+    lassign [pair_transfer fast.params slow.params [patched_model one_file]] vds planted
+    near [lindex $planted 8] 1.28 0.01
+} -result 0
+
+test pair-28 {a slice without its own file stops the model} -body {
     set cases [file join $root tests cases pair]
     list [catch {exec vvp -n $model_object +params_positive=[file join $cases fast.params] \
                      +mode=transfer 2>@1} output] [string match {*no +params_negative=FILE*} $output]

@@ -158,6 +158,58 @@ def test_band_edge_bin_is_counted_and_next_is_not():
 
 
 # =============================================================================
+# Harmonics
+# =============================================================================
+
+# Second and third harmonics at unequal levels, placed in both orders, so a
+# swap of the two bins or a factor of 2 in amplitude shows.
+@pytest.mark.parametrize("second_dbc, third_dbc", [
+    (-60.0, -80.0),
+    (-80.0, -60.0),
+])
+def test_harmonics_read_their_levels(second_dbc, third_dbc):
+    values = (tone(31)
+              + tone(62, AMPLITUDE * 10 ** (second_dbc / 20), phase=0.7)
+              + tone(93, AMPLITUDE * 10 ** (third_dbc / 20), phase=1.9)
+              + noise(noise_sigma(110.0), 6))
+    levels = sndr.harmonics(sndr.measure(values, FS, 31, BAND), 3)
+    assert sorted(levels) == [2, 3]
+    assert levels[2] == pytest.approx(second_dbc, abs=0.05)
+    assert levels[3] == pytest.approx(third_dbc, abs=0.05)
+
+
+# A harmonic above fs/2 is read at its folded bin: 3 x 6000 = 18000 folds to
+# 16384 - 18000 = -1616, so bin 1616.
+def test_harmonic_above_half_rate_is_folded():
+    values = (tone(6000) + tone(1616, AMPLITUDE * 1e-3, phase=0.4)
+              + noise(noise_sigma(110.0), 8))
+    levels = sndr.harmonics(sndr.measure(values, FS, 6000, FS / 2), 3)
+    assert levels[3] == pytest.approx(-60.0, abs=0.05)
+    assert levels[2] < -90.0
+
+
+def test_harmonics_through_command(tmp_path):
+    values = (tone(31) + tone(93, AMPLITUDE * 10 ** (-70 / 20), phase=1.1)
+              + noise(noise_sigma(100.0), 9))
+    path = write_record(tmp_path, "harmonic.txt", values)
+    completed = run(path, "--harmonics", "3")
+    assert completed.returncode == 0, completed.stderr
+    lines = completed.stdout.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == [
+        "sndr_db", "hd2_dbc", "hd3_dbc"]
+    assert float(lines[2].split(" = ")[1]) == pytest.approx(-70.0, abs=0.05)
+    assert float(lines[1].split(" = ")[1]) < -95.0
+
+
+def test_harmonic_order_below_two_fails(tmp_path):
+    path = write_record(tmp_path, "record.txt", coherent_record())
+    completed = run(path, "--harmonics", "1")
+    assert completed.returncode != 0
+    assert completed.stdout == ""
+    assert "highest harmonic 1" in completed.stderr
+
+
+# =============================================================================
 # Spectrum file
 # =============================================================================
 

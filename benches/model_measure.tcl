@@ -1,5 +1,5 @@
 # =============================================================================
-# model_measure.tcl   Tuning curve, jitter and delays for the slice model
+# model_measure.tcl   Curves, jitter, delays and pair correction for the model
 # =============================================================================
 
 source [file join [file dirname [info script]] measure.tcl]

@@ -14,14 +14,18 @@ set netlist $env(SIGNOFF_NETLIST)
 
 # Curve settings
 # The floor is the accuracy of one tune step, as in the model bench. The
-# first level is measured from 3 ns, once both rings run, and every other
-# one from 0.5 ns after its edge, over two whole periods at least.
+# first level is measured from 10 ns, once both rings have settled, and
+# every other one from 0.5 ns after its edge, over two whole periods at
+# least.
 set floor   1e-4
 set top     7
 set levels  17
-set start   3e-9
+set start   10e-9
 set settle  0.5e-9
 set periods 2
+
+# The delay slice is timed from 3 ns, once its counter counts in step
+set slice_start 3e-9
 
 set slices  {positive negative}
 array set node_prefix {positive pos negative neg}
@@ -167,8 +171,8 @@ foreach slice $slices {
 simulate pair_slice benches/pair_slice.sp
 set table [measure::read_table pair_slice]
 set times [measure::column $table time]
-set windows [list [list $start [lindex $times end]]]
-if {![slice_ring_ok $table $start [lindex $times end] 10]} {
+set windows [list [list $slice_start [lindex $times end]]]
+if {![slice_ring_ok $table $slice_start [lindex $times end] 10]} {
     no_figure "delay slice ring out of fundamental order or stopped"
 }
 

@@ -1,18 +1,21 @@
-* pair_slice.sp: one slice at full-scale input for the counter and amplifier delays
+* pair_slice.sp: one slice near full-scale input for the counter and amplifier delays
 .include spice/ring8.sp
 .include spice/sense_bank.sp
 .include spice/bank_route.sp
 .include spice/slice.sp
 
 * supply, clock and input
-* At 0 V the ring runs fastest, so bit 4 of A and of B toggles inside
+* Near 0 V the ring runs fastest, so bit 4 of A and of B toggles inside
 * 22 ns at every corner, and the bank decides at three clock edges. The
-* readout is left out, since no code is read; each output carries its
-* register's load estimate inside the slice.
+* input ramps by 0.08 V so that the ring's advance between two edges
+* changes by about three codes. At a fixed input, an advance near a whole
+* number of periods would leave every phase output as it was. The readout
+* is left out, since no code is read; each output carries its register's
+* load estimate inside the slice.
 vdd vdd 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 4n 100p 100p 3.9n 8n)
 rclk clk_src clk 50
-vsrc src 0 0
+vsrc src 0 pwl(0 0 22n 0.08)
 rsrc src vin 500
 
 * slice

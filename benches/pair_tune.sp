@@ -7,15 +7,17 @@
 * Seventeen levels from 0 to 0.8 V, 0.2 ns edges. Each level holds 0.5 ns
 * for the rail and ring to settle, then 2.2 periods of a ring at 85% of the
 * slowest frequency seen at that input (slow_cold), so that every window
-* holds two whole periods. The first level holds 3 ns more, because the
-* rings start there from their initial condition.
+* holds two whole periods. The first level is measured only from 10 ns.
+* The rings start there from their initial condition, and each start aid's
+* detector starts discharged, so its kick holds phase 3 for about 5 ns at
+* slow_hot and the period settles by about 7 ns.
 vdd vdd 0 {vdd}
-vsrc src 0 pwl(0 0.00 7.0n 0.00 7.2n 0.05 11.4n 0.05 11.6n 0.10
-+ 16.0n 0.10 16.2n 0.15 20.9n 0.15 21.1n 0.20 26.1n 0.20 26.3n 0.25
-+ 31.6n 0.25 31.8n 0.30 37.4n 0.30 37.6n 0.35 43.7n 0.35 43.9n 0.40
-+ 50.5n 0.40 50.7n 0.45 57.9n 0.45 58.1n 0.50 66.0n 0.50 66.2n 0.55
-+ 74.9n 0.55 75.1n 0.60 84.9n 0.60 85.1n 0.65 96.1n 0.65 96.3n 0.70
-+ 109.0n 0.70 109.2n 0.75 123.9n 0.75 124.1n 0.80 141.5n 0.80)
+vsrc src 0 pwl(0 0.00 13.5n 0.00 13.7n 0.05 17.9n 0.05 18.1n 0.10
++ 22.5n 0.10 22.7n 0.15 27.4n 0.15 27.6n 0.20 32.6n 0.20 32.8n 0.25
++ 38.1n 0.25 38.3n 0.30 43.9n 0.30 44.1n 0.35 50.2n 0.35 50.4n 0.40
++ 57.0n 0.40 57.2n 0.45 64.4n 0.45 64.6n 0.50 72.5n 0.50 72.7n 0.55
++ 81.4n 0.55 81.6n 0.60 91.4n 0.60 91.6n 0.65 102.6n 0.65 102.8n 0.70
++ 115.5n 0.70 115.7n 0.75 130.4n 0.75 130.6n 0.80 148.0n 0.80)
 
 * positive slice: network, ring and the next stage's input devices
 rpos_src src pos_vin 500
@@ -36,6 +38,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(src) v(pos_vtune) v(neg_vtune) v(pos_p0) v(pos_p1) v(pos_p2) v(pos_p3) v(pos_p4) v(pos_p5) v(pos_p6) v(pos_p7) v(pos_n0) v(pos_n1) v(pos_n2) v(pos_n3) v(pos_n4) v(pos_n5) v(pos_n6) v(pos_n7) v(neg_p0) v(neg_p1) v(neg_p2) v(neg_p3) v(neg_p4) v(neg_p5) v(neg_p6) v(neg_p7) v(neg_n0) v(neg_n1) v(neg_n2) v(neg_n3) v(neg_n4) v(neg_n5) v(neg_n6) v(neg_n7)
-tran 10p 141.5n 0 uic
+tran 10p 148.0n 0 uic
 wrdata pair_tune v(src) v(pos_vtune) v(neg_vtune) v(pos_p0) v(pos_p1) v(pos_p2) v(pos_p3) v(pos_p4) v(pos_p5) v(pos_p6) v(pos_p7) v(pos_n0) v(pos_n1) v(pos_n2) v(pos_n3) v(pos_n4) v(pos_n5) v(pos_n6) v(pos_n7) v(neg_p0) v(neg_p1) v(neg_p2) v(neg_p3) v(neg_p4) v(neg_p5) v(neg_p6) v(neg_p7) v(neg_n0) v(neg_n1) v(neg_n2) v(neg_n3) v(neg_n4) v(neg_n5) v(neg_n6) v(neg_n7)
 .endc

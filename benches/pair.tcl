@@ -1,5 +1,5 @@
 # =============================================================================
-# pair.tcl   Pair bench: two mismatched slices, the model pair and its SNDR
+# pair.tcl   Two mismatched slices, their model pair and its SNDR
 # =============================================================================
 
 source [file join [file dirname [info script]] model_measure.tcl]

@@ -1,5 +1,5 @@
 # =============================================================================
-# pair_test.tcl   Tests of the pair bench's curves, correction and model pair
+# pair_test.tcl   Tests of the pair bench's measurements and model pair
 # =============================================================================
 
 package require Tcl 8.6

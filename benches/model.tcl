@@ -2,15 +2,8 @@
 # model.tcl   Model bench: block simulations, model runs and SNDR
 # =============================================================================
 
-source [file join [file dirname [info script]] model_measure.tcl]
+source [file join [file dirname [info script]] model_bench.tcl]
 source [file join [file dirname [info script]] slice_codes.tcl]
-
-set root    [pwd]
-set folder  $env(SIGNOFF_DIR)
-set corner  $env(SIGNOFF_CORNER)
-set vdd     $env(SIGNOFF_VDD)
-set header  $env(SIGNOFF_HEADER)
-set netlist $env(SIGNOFF_NETLIST)
 
 # Fit settings
 # The floor is the accuracy of one tune step. Order top leaves the model's
@@ -19,57 +12,6 @@ set floor   1e-4
 set top     7
 set agree   {0.1 0.4 0.7}
 set codes_a_level 6
-
-# =============================================================================
-# Simulation
-# =============================================================================
-
-# A deck is the corner's header and cells, any parameters, and a body from
-# benches/. A run that ngspice fails or flags stops the bench.
-proc simulate {name body {parameters {}}} {
-    global root folder corner header netlist
-    set text [string map [list {$ROOT} $root] [read [set channel [open [file join $root $body]]]]]
-    close $channel
-    set deck [file join $folder $name.sp]
-    set channel [open $deck w]
-    puts $channel "* model bench: $name at $corner"
-    puts $channel ".include \"$header\""
-    puts $channel ".include \"$netlist\""
-    foreach {key value} $parameters {
-        puts $channel ".param $key=$value"
-    }
-    puts $channel $text
-    puts $channel ".end"
-    close $channel
-
-    set log [file join $folder $name.log]
-    if {[catch {exec -ignorestderr ngspice -b $deck > $log 2>@1} message]} {
-        puts "ngspice failed on $name: $message"
-        exit 1
-    }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    foreach pattern {{^\s*(Error|ERROR|Fatal)\b} {Timestep too small} {simulation\(s\) aborted} {no such command}} {
-        if {[regexp -line -- $pattern $text line]} {
-            puts "ngspice on $name: $line"
-            exit 1
-        }
-    }
-    return $text
-}
-
-proc logged {text name} {
-    if {![regexp -line -- "^\\s*$name\\s*=\\s*(\\S+)" $text -> value] || ![measure::IsNumber $value]} {
-        puts "no $name in the log: no figure"
-        exit 1
-    }
-    return $value
-}
-
-proc label {v} {
-    string map {. p - m} [format %.2f $v]
-}
 
 cd $folder
 
@@ -84,25 +26,16 @@ set p [lmap k {0 1 2 3 4 5 6 7} {measure::column $table v(p$k)}]
 set n [lmap k {0 1 2 3 4 5 6 7} {measure::column $table v(n$k)}]
 set phase0 [measure::difference [lindex $p 0] [lindex $n 0]]
 
-set check [measure::ring_check $times $p $n 5e-9 [lindex $times end] 100]
-puts "tune ring: [dict get $check cycles] cycles, [dict get $check bad_cycles] bad"
-if {[dict get $check bad_cycles] > 0} {
-    puts "ring out of fundamental order or stopped: no figure"
+# The ring starts in the first level, which is measured from 15 ns on.
+if {[catch {model::step_curve $times [measure::column $table v(src)] $p $n 17 15e-9 3e-9 2} steps]} {
+    puts "tune run: $steps: no figure"
     exit 0
-}
-
-set levels [model::levels $times [measure::column $table v(src)] 10e-9]
-if {[llength $levels] != 17} {
-    puts "[llength $levels] input levels in the tune run, 17 expected: no figure"
-    exit 1
 }
 set us {}
 set curve {}
-# The ring starts in the first level, which is measured from 15 ns on.
-foreach level $levels settle [concat 15e-9 [lrepeat 16 3e-9]] {
-    lassign $level v t0 t1
-    set t0 [expr {$t0 + $settle}]
-    set f [expr {[model::frequency $times $phase0 $t0 $t1 3] / 1e9}]
+foreach step $steps {
+    lassign $step v f t0 t1
+    set f [expr {$f / 1e9}]
     lappend us [model::normalised $v]
     lappend curve $f
     puts [format "f_%s_ghz = %.6f" [label $v] $f]

@@ -29,7 +29,7 @@ xln7 0 n7 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=6
 xlb0 0 p7 0 0 sg13_lv_nmos w=1.15u l=0.13u
 xlb1 0 n7 0 0 sg13_lv_nmos w=1.15u l=0.13u
 xtap p7 n7 0 tap_route
-xcp7 p7 0 cparasitic c=2.1f
-xcn7 n7 0 cparasitic c=1.7f
+xcp7 p7 0 cparasitic c=1.3f
+xcn7 n7 0 cparasitic c=1.1f
 
 .ends ring_loads

@@ -3,90 +3,76 @@
 # =============================================================================
 
 # -----------------------------------------------------------------------------
-# Device tables
+# Device chains
 # -----------------------------------------------------------------------------
-# A device sits on one column of the routing grid with its diffusion contacts
-# on the columns either side, so neighbours two columns apart share a contact
-# column and its net. Sizes follow spice/gated_latch.sp, spice/cc_buffer.sp
-# and the bit-2 enable buffers of spice/counter4.sp. The long xpb2 shares no
-# column, because its diffusion reaches too far for a neighbour two columns
-# away.
+# Each entry is one generator device of nf fingers with separate gates, so a
+# stack or a row of parallel fingers shares its inner contacts. The nets run
+# left to right, contact, gate, contact and so on. The first contact sits on
+# the slot given, the last one where the slot is written end:SLOT, or the
+# first gate for gate:SLOT. Slots are 0.51 um apart, the generator's finger
+# pitch, and chains of different width need one empty slot between them.
+# Fingers under 0.3 um get dogbone contacts 0.57 um apart, so they stand
+# alone, placed by a contact or their gate. Sizes follow
+# spice/gated_latch.sp, spice/cc_buffer.sp and the bit-2 enable buffers of
+# spice/counter4.sp.
 
-#   name  type  w     l     column  left    gate    right
-set latch_devices {
-    xip   p     0.4   0.13   1      dn      d       vdd
-    xps2  p     0.15  0.13   3      vdd     d       setb
-    xps1  p     0.15  0.13   5      setb    en      vdd
-    xpq1  p     2.4   0.13   7      vdd     setb    q
-    xpq2  p     0.6   0.13   9      q       qb      vdd
-    xpb2  p     0.15  0.39  12      vdd     q       qb
-    xpb1  p     2.4   0.13  15      qb      resetb  vdd
-    xpr1  p     0.15  0.13  17      vdd     en      resetb
-    xpr2  p     0.15  0.13  19      resetb  dn      vdd
-    xin   n     0.15  0.13   1      dn      d       vss
-    xns2  n     0.65  0.13   3      vss     d       ns
-    xns1  n     0.65  0.13   5      ns      en      setb
-    xnq2  n     0.35  0.13   8      vss     setb    nq
-    xnq1  n     0.35  0.13  10      nq      qb      q
-    xdq1  n     1.4   0.13  12      q       en      dq
-    xdq2  n     1.4   0.13  14      dq      db      vss
-    xdb2  n     1.4   0.13  16      vss     d       dqb
-    xdb1  n     1.4   0.13  18      dqb     en      qb
-    xnb1  n     0.35  0.13  20      qb      q       nb
-    xnb2  n     0.35  0.13  22      nb      resetb  vss
-    xnr1  n     0.65  0.13  25      resetb  en      nr
-    xnr2  n     0.65  0.13  27      nr      dn      vss
+#   type  w     l     slot       nets
+set latch_chains {
+    p     0.3   0.13  -0.5       {vdd en setb d vdd}
+    p     0.9   0.13  2.5        {vdd qb q}
+    p     1.2   0.13  4.5        {q setb vdd setb q setb vdd resetb qb resetb vdd resetb qb}
+    p     0.15  0.39  end:13.5   {qb q vdd}
+    p     0.3   0.13  14.5       {vdd dn resetb en vdd}
+    p     0.4   0.13  gate:18.1  {dn d vdd}
+    n     1.2   0.13  -0.5       {setb en ns d vss}
+    n     1.4   0.13  2.5        {vss db dq en q}
+    n     0.35  0.13  5.5        {q qb nq setb vss resetb nb q qb}
+    n     1.4   0.13  10.5       {qb en dqb d vss}
+    n     1.2   0.13  14.5       {vss dn nr en resetb}
+    n     0.15  0.13  gate:18.1  {dn d vss}
 }
 
-#   name  type  w     l     column  left    gate    right
-set buffer_devices {
-    xp2   p     1.3   0.13   3      outp    outn    vdd
-    xp1   p     1.3   0.13   5      vdd     outp    outn
-    xn2   n     1.1   0.13   1      vss     inn     outp
-    xf1   n     0.15  0.13   3      outp    inp     vdd
-    xf2   n     0.15  0.13   5      vdd     inn     outn
-    xn1   n     1.1   0.13   7      outn    inp     vss
+# outp drives counter A, so it is drawn on the left, A's side.
+#   type  w     l     slot       nets
+set buffer_chains {
+    p     1.3   0.13  -1.5       {outp outn vdd outp outn}
+    n     0.15  0.13  end:-2.5   {vdd inp outp}
+    n     1.1   0.13  -1.5       {outp inn vss inp outn}
+    n     0.15  0.13  1.5        {outn inn vdd}
 }
 
-#   name  type  w     l     column  left    gate    right
-set enable_devices {
-    xip   p     0.6   0.13   1      mid     in      vdd
-    xop   p     0.6   0.13   3      vdd     mid     out
-    xin   n     0.15  0.13   1      mid     in      vss
-    xon   n     0.6   0.13   3      vss     mid     out
+#   type  w     l     slot       nets
+set enable_chains {
+    p     0.6   0.13  -0.5       {mid in vdd mid out}
+    n     0.15  0.13  gate:0     {mid in vss}
+    n     0.6   0.13  1.75       {vss mid out}
 }
 
-# Channel tracks from the top. A PMOS terminal and an NMOS terminal on one
-# column reach their tracks from opposite sides, so where their nets differ
-# the PMOS net's track lies higher. q and qb have three tracks between them,
-# d and db two, because each pair swings in opposite directions and their
-# coupling counts twice. q sits at the top and qb low, so that the PMOS
-# columns of q and the NMOS columns of qb stay short beside their
-# complements. en lies beside setb rather than db, which moves while en
-# falls.
-set latch_tracks  {q resetb d dn qb db setb en}
-set buffer_tracks {outn outp inp inn}
-set enable_tracks {in mid out}
+# Channel rows from the top, several nets to a row where they do not meet.
+# A gate or contact of the PMOS row reaches its row from above and one of
+# the NMOS row from below, so where both use one column the PMOS net's row
+# must lie higher. setb and resetb take the top row beside the PMOS gates
+# they drive, the enable the bottom row next to the buffer, and q and qb
+# are kept two rows apart because they swing in opposite directions.
+set latch_rows  {{setb resetb} qb {db dn} q d en}
+set buffer_rows {outp outn inp inn}
+set enable_rows {mid {} {} {} {} {in out}}
 
-# Port tracks run to the cell's left edge, or the right one. The latch's
-# ports run on metal 3 and its inner nets on metal 1, which keeps the long
-# wires of the counter's outputs apart.
+# ports and the cell edge their rows run to
 set latch_ports  {q left qb left en left d left db left}
-set buffer_ports {inp left inn right}
+set buffer_ports {inp left inn left}
 set enable_ports {in left out right}
-set latch_upper  {q qb en d db}
-set buffer_upper {}
-set enable_upper {}
 
 # -----------------------------------------------------------------------------
 # Grid
 # -----------------------------------------------------------------------------
 
-set pitch        0.65   ;# column pitch, wide enough to part the q and qb columns
-set track_pitch  0.52   ;# 0.22 um metal-1 tracks
-set margin       0.8    ;# cell edge to column 0
+set slot_pitch   0.51   ;# generator finger pitch at l = 0.13
+set row_pitch    0.5    ;# poly pads and metal-2 ends one row apart stay legal
+set nmos_floor   1.0    ;# lowest NMOS diffusion above the substrate tap
+set margin       0.45   ;# outermost diffusion to the cell edge
 set row_gap      0.3    ;# between stacked cells
-set gap_half     2.2    ;# counter A or B edge to the axis of symmetry
+set gap_half     1.4    ;# counter A or B edge to the axis of symmetry
 
 set root   [file normalize [file join [file dirname [info script]] ..]]
 set outdir [file join $root build layout]
@@ -118,14 +104,14 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-proc column_m2 {x y0 y1} {
-    rect metal2 [expr {$x - 0.1}] [expr {min($y0, $y1) - 0.15}] \
-        [expr {$x + 0.1}] [expr {max($y0, $y1) + 0.15}]
-}
-
-# a metal-2 column through every via point given
+# metal-2 column through every via point given, at least the minimum area
 proc column_span {x args} {
-    column_m2 $x [tcl::mathfunc::min {*}$args] [tcl::mathfunc::max {*}$args]
+    set y0 [expr {[tcl::mathfunc::min {*}$args] - 0.145}]
+    set y1 [expr {[tcl::mathfunc::max {*}$args] + 0.145}]
+    if {$y1 - $y0 < 0.75} {
+        set y1 [expr {$y0 + 0.75}]
+    }
+    rect metal2 [expr {$x - 0.1}] $y0 [expr {$x + 0.1}] $y1
 }
 
 proc track_m1 {x0 x1 y} {
@@ -144,49 +130,74 @@ proc port_label {name layer x0 y0 x1 y1 class use} {
     port use $use
 }
 
+proc key {x} {
+    return [snap $x]
+}
+
 # -----------------------------------------------------------------------------
 # Kit devices
 # -----------------------------------------------------------------------------
-# The generator's via stacks and labels are turned off for metal-1 wiring.
-# Gate contacts face the channel: below the PMOS, above the NMOS. Contact
-# positions depend on w, so they are read back from the written cell.
+# The generator's gate contacts, via stacks and labels are turned off. The
+# gates are wired by poly straps drawn here, and the finger and contact
+# positions are read back from the written cell.
 
 set device_cells [dict create]
 
+# Magic writes a cell in units of 0.01 um unless it needs the finer grid,
+# which the magscale line then announces.
 proc rects_of {file layer} {
     set rects {}
     set section ""
+    set unit 0.01
     set stream [open $file]
     foreach line [split [read $stream] \n] {
+        if {[regexp {^magscale 1 2} $line]} {
+            set unit 0.005
+        }
         if {[regexp {^<< (\S+) >>} $line -> section]} {
             continue
         }
         if {$section eq $layer && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x0 y0 x1 y1]} {
-            lappend rects [list [expr {$x0 * 0.005}] [expr {$y0 * 0.005}] \
-                               [expr {$x1 * 0.005}] [expr {$y1 * 0.005}]]
+            lappend rects [list [expr {$x0 * $unit}] [expr {$y0 * $unit}] \
+                               [expr {$x1 * $unit}] [expr {$y1 * $unit}]]
         }
     }
     close $stream
     return $rects
 }
 
-proc device_cell {type w l} {
+proc bounds {rects} {
+    set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
+    foreach r $rects {
+        lassign $r a b c d
+        set x0 [expr {min($x0, $a)}]
+        set y0 [expr {min($y0, $b)}]
+        set x1 [expr {max($x1, $c)}]
+        set y1 [expr {max($y1, $d)}]
+    }
+    return [list $x0 $y0 $x1 $y1]
+}
+
+proc device_cell {type w l nf} {
     global device_cells magdir
-    set key $type/$w/$l
+    set key $type/$w/$l/$nf
     if {[dict exists $device_cells $key]} {
         return [dict get $device_cells $key]
     }
     if {$type eq "p"} {
         set generator sg13_lv_pmos
-        set sides {topc 0 botc 1}
+        set diffusion pdiff
         set contact pdiffc
+        set channel pmos
     } else {
         set generator sg13_lv_nmos
-        set sides {topc 1 botc 0}
+        set diffusion ndiff
         set contact ndiffc
+        set channel nmos
     }
     set params [dict merge [sg13g2::${generator}_defaults] \
-                    [list w $w l $l nf 1 viasrc 0 viadrn 0 viagate 0 doports 0] $sides]
+                    [list w $w l $l nf $nf topc 0 botc 0 conn_gates 0 \
+                         viasrc 0 viadrn 0 viagate 0 doports 0]]
     set params [sg13g2::${generator}_check $params]
     set cell [magic::gencell_makecell sg13g2::$generator {*}$params]
     cellname filepath $cell $magdir
@@ -194,114 +205,146 @@ proc device_cell {type w l} {
     save
     set file [file join $magdir $cell.mag]
     set contacts [lsort -real -index 0 [rects_of $file $contact]]
-    set pad [lindex [rects_of $file polycont] 0]
-    if {[llength $contacts] != 2 || $pad eq ""} {
+    set gates [lsort -real -index 0 [rects_of $file $channel]]
+    if {[llength $gates] != $nf || [llength $contacts] != $nf + 1} {
         error "device $key: unexpected generator output in $file"
     }
-    lassign [lindex $contacts 0] left_x0 contact_y0 left_x1 contact_y1
-    lassign [lindex $contacts 1] right_x0 - right_x1 -
-    set geometry [dict create cell $cell \
-        left [list [expr {$left_x0 - 0.05}] [expr {$left_x1 + 0.05}]] \
-        right [list [expr {$right_x0 - 0.05}] [expr {$right_x1 + 0.05}]] \
-        contact [list $contact_y0 $contact_y1] \
-        pad [list [lindex $pad 1] [lindex $pad 3]]]
+    set poly [rects_of $file poly]
+    set ends {}
+    foreach gate $gates {
+        lassign $gate gx0 - gx1 -
+        set low 1e9
+        set high -1e9
+        foreach r $poly {
+            lassign $r a b c d
+            if {$a < $gx1 && $c > $gx0} {
+                set low [expr {min($low, $b)}]
+                set high [expr {max($high, $d)}]
+            }
+        }
+        lappend ends [list $low $high]
+    }
+    set geometry [dict create cell $cell contacts $contacts gates $gates ends $ends \
+        extent [bounds [concat [rects_of $file $diffusion] $contacts]]]
     dict set device_cells $key $geometry
     return $geometry
 }
 
 # -----------------------------------------------------------------------------
-# One cell: rails and taps, NMOS row, channel, PMOS row
+# Cell frame: rails, device bands and channel rows
 # -----------------------------------------------------------------------------
-# Returns the cell's width, height, track heights and the via points of its
-# metal-2 columns, in the cell's own coordinates.
+# Cells that share a row of the core share one frame, so their rails and
+# channel rows line up and the latch's port rows run through the enable
+# buffer next to it.
 
-proc build_cell {name devices tracks ports upper {vdd_floor 0.0}} {
-    global pitch track_pitch margin
-
-    # devices and the nets on each column
-    set columns [dict create]
-    set placed {}
-    set last_column 0
-    foreach {device type w l column left gate right} $devices {
-        set geometry [device_cell $type $w $l]
-        lappend placed [list $device $type $column $geometry]
-        foreach offset {-1 0 1} net [list $left $gate $right] side {left gate right} {
-            set c [expr {$column + $offset}]
-            set last_column [expr {max($last_column, $c)}]
-            set key [list $type $c]
-            if {[dict exists $columns $key net] && [dict get $columns $key net] ne $net} {
-                error "$name: column $c of row $type holds [dict get $columns $key net] and $net"
-            }
-            dict set columns $key net $net
-            if {$side eq "gate"} {
-                dict set columns $key gate $geometry
-            } else {
-                # the device's contact on this column, left or right of it
-                set contacts {}
-                if {[dict exists $columns $key contacts]} {
-                    set contacts [dict get $columns $key contacts]
-                }
-                lappend contacts [list $side $column $geometry]
-                dict set columns $key contacts $contacts
-            }
-        }
-    }
-    set width [expr {2 * $margin + $last_column * $pitch}]
-
-    # Heights. Each row lines its contacts up on the channel side, so that
-    # the gates of narrow devices sit as close to the tracks as wide ones.
+proc frame {chains row_count} {
+    global nmos_floor row_pitch
     set nmos_height 0.0
     set pmos_height 0.0
-    set pmos_reach 0.0
-    foreach item $placed {
-        lassign $item device type column geometry
-        lassign [dict get $geometry contact] c0 c1
-        lassign [dict get $geometry pad] p0 p1
+    foreach {type w l slot nets} $chains {
+        set nf [expr {([llength $nets] - 1) / 2}]
+        lassign [dict get [device_cell $type $w $l $nf] extent] - y0 - y1
         if {$type eq "n"} {
-            set nmos_height [expr {max($nmos_height, $c1 - $c0)}]
+            set nmos_height [expr {max($nmos_height, $y1 - $y0)}]
         } else {
-            set pmos_height [expr {max($pmos_height, $c1 - $c0)}]
-            set pmos_reach [expr {max($pmos_reach, $c0 - ($p1 - 0.36))}]
+            set pmos_height [expr {max($pmos_height, $y1 - $y0)}]
         }
     }
-    set nmos_edge [expr {1.0 + $nmos_height}]
-    set nmos_top 0.0
-    foreach item $placed {
-        lassign $item device type column geometry
-        lassign [dict get $geometry contact] c0 c1
-        lassign [dict get $geometry pad] p0 p1
+    set nmos_top [expr {$nmos_floor + $nmos_height}]
+    set rows {}
+    for {set k 0} {$k < $row_count} {incr k} {
+        lappend rows [expr {$nmos_top + 0.33 + ($row_count - 1 - $k) * $row_pitch}]
+    }
+    set pmos_bottom [expr {[lindex $rows 0] + 0.33}]
+    set vdd_y0 [expr {$pmos_bottom + $pmos_height + 0.55}]
+    return [dict create nmos_top $nmos_top rows $rows pmos_bottom $pmos_bottom \
+                vdd_y0 $vdd_y0 height [expr {$vdd_y0 + 0.8}]]
+}
+
+proc net_row {rows net} {
+    set k 0
+    foreach row $rows {
+        if {$net in $row} {
+            return $k
+        }
+        incr k
+    }
+    return -1
+}
+
+# -----------------------------------------------------------------------------
+# One cell: devices, straps, risers, channel rows, rails and taps
+# -----------------------------------------------------------------------------
+# Returns the cell's width, height, the height of each net's row, the frame
+# and the x of every point where a net meets its row, in cell coordinates.
+
+proc build_cell {name chains rows ports frame} {
+    global slot_pitch margin
+
+    set nmos_top    [dict get $frame nmos_top]
+    set pmos_bottom [dict get $frame pmos_bottom]
+    set vdd_y0      [dict get $frame vdd_y0]
+    set height      [dict get $frame height]
+    set row_y       [dict get $frame rows]
+
+    # placement in slots, then the cell's left edge from the outermost diffusion
+    set placed {}
+    set low 1e9
+    set high -1e9
+    foreach {type w l slot nets} $chains {
+        set nf [expr {([llength $nets] - 1) / 2}]
+        set geometry [device_cell $type $w $l $nf]
+        set contacts [dict get $geometry contacts]
+        if {[string match end:* $slot]} {
+            set anchor [lindex $contacts end]
+            set slot [string range $slot 4 end]
+        } elseif {[string match gate:* $slot]} {
+            set anchor [lindex [dict get $geometry gates] 0]
+            set slot [string range $slot 5 end]
+        } else {
+            set anchor [lindex $contacts 0]
+        }
+        set dx [expr {$slot * $slot_pitch - ([lindex $anchor 0] + [lindex $anchor 2]) / 2}]
+        lassign [dict get $geometry extent] x0 y0 x1 y1
+        set low [expr {min($low, $x0 + $dx)}]
+        set high [expr {max($high, $x1 + $dx)}]
         if {$type eq "n"} {
-            set nmos_top [expr {max($nmos_top, $nmos_edge - $c1 + $p0 + 0.36)}]
+            set dy [expr {$nmos_top - $y1}]
+        } else {
+            set dy [expr {$pmos_bottom - $y0}]
         }
+        lappend placed [list $type $l $nets $geometry $dx $dy]
     }
-    set track_count [llength $tracks]
-    set track_bottom [expr {$nmos_top + 0.33}]
-    set track_y [dict create]
-    foreach net $tracks k [lrange {0 1 2 3 4 5 6 7 8 9} 0 [expr {$track_count - 1}]] {
-        dict set track_y $net [expr {$track_bottom + ($track_count - 1 - $k) * $track_pitch}]
-    }
-    set track_top [expr {$track_bottom + ($track_count - 1) * $track_pitch}]
-    set pmos_edge [expr {$track_top + 0.33 + $pmos_reach}]
-    set pmos_top [expr {$pmos_edge + $pmos_height}]
-    set vdd_y0 [expr {max($pmos_top + 0.55, $vdd_floor)}]
-    set height [expr {$vdd_y0 + 0.8}]
+    set shift [expr {$margin - $low}]
+    set width [expr {$high + $shift + $margin}]
 
     load $name
     box values 0 0 0 0
 
-    # devices
-    set lowest_pdiff [expr {$pmos_edge - 0.07}]
+    # terminals of every net
+    set terminals [dict create]
     foreach item $placed {
-        lassign $item device type column geometry
-        lassign [dict get $geometry contact] c0 c1
-        set x [expr {$margin + $column * $pitch}]
-        if {$type eq "n"} {
-            set y [expr {$nmos_edge - $c1}]
-        } else {
-            set y [expr {$pmos_edge - $c0}]
+        lassign $item type l nets geometry dx dy
+        set dx [expr {$dx + $shift}]
+        box values 0 0 0 0
+        getcell [dict get $geometry cell] child 0 0 parent [snap $dx]um [snap $dy]um
+        set k 0
+        foreach contact [dict get $geometry contacts] {
+            lassign $contact x0 y0 x1 y1
+            set net [lindex $nets [expr {2 * $k}]]
+            dict lappend terminals $net [list contact $type \
+                [expr {($x0 + $x1) / 2 + $dx}] [expr {$y0 + $dy}] [expr {$y1 + $dy}]]
+            incr k
         }
-        box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-        getcell [dict get $geometry cell] child 0 0 parent [snap $x]um [snap $y]um
+        set k 0
+        foreach gate [dict get $geometry gates] end [dict get $geometry ends] {
+            lassign $gate x0 - x1 -
+            lassign $end e0 e1
+            set net [lindex $nets [expr {2 * $k + 1}]]
+            dict lappend terminals $net [list gate $type \
+                [expr {($x0 + $x1) / 2 + $dx}] [expr {$e0 + $dy}] [expr {$e1 + $dy}] $l]
+            incr k
+        }
     }
 
     # rails and taps
@@ -311,166 +354,208 @@ proc build_cell {name devices tracks ports upper {vdd_floor 0.0}} {
     rect metal1 0 $vdd_y0 $width [expr {$vdd_y0 + 0.5}]
     rect nsd 0.3 [expr {$vdd_y0 + 0.07}] [expr {$width - 0.3}] [expr {$vdd_y0 + 0.43}]
     rect nsc 0.4 [expr {$vdd_y0 + 0.17}] [expr {$width - 0.4}] [expr {$vdd_y0 + 0.33}]
-    rect nwell 0 [expr {$lowest_pdiff - 0.31}] $width $height
+    rect nwell 0 [expr {$pmos_bottom - 0.31}] $width $height
 
-    # contact columns and gates: jumpers, rail straps and via landings
-    set vias [dict create]
-    dict for {key info} $columns {
-        lassign $key type c
-        set net [dict get $info net]
-        set x [expr {$margin + $c * $pitch}]
-        set other [expr {$type eq "p" ? "n" : "p"}]
-        set direct [expr {[dict exists $columns [list $other $c] net] &&
-                          [dict get $columns [list $other $c] net] eq $net}]
-        set rail [expr {($type eq "p" && $net eq "vdd") || ($type eq "n" && $net eq "vss")}]
-        if {[dict exists $info gate]} {
-            lassign [dict get [dict get $info gate] contact] c0 c1
-            lassign [dict get [dict get $info gate] pad] p0 p1
-            # landing grows away from the diffusion to the minimum metal-1 area
-            if {$type eq "n"} {
-                set y0 [expr {$nmos_edge - $c1 + $p0}]
-                set y1 [expr {$y0 + 0.36}]
-                set via_y [expr {$y0 + 0.145}]
-            } else {
-                set y1 [expr {$pmos_edge - $c0 + $p1}]
-                set y0 [expr {$y1 - 0.36}]
-                set via_y [expr {$y1 - 0.145}]
+    # Adjacent contacts of one net across a chain break share a metal-1
+    # bridge and one riser, the one that meets the other row if either does.
+    set bridged {}
+    dict for {net list} $terminals {
+        foreach type {n p} {
+            set xs {}
+            foreach t $list {
+                lassign $t kind row x y0 y1
+                if {$kind eq "contact" && $row eq $type} {
+                    lappend xs [list $x $y0 $y1]
+                }
             }
-            rect metal1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
-            dict set vias $key [list $net $via_y]
+            set xs [lsort -real -index 0 $xs]
+            for {set k 1} {$k < [llength $xs]} {incr k} {
+                lassign [lindex $xs [expr {$k - 1}]] xa a0 a1
+                lassign [lindex $xs $k] xb b0 b1
+                if {$net in {vdd vss} || $xb - $xa > 0.52} {
+                    continue
+                }
+                rect metal1 [expr {$xa - 0.13}] [expr {max($a0, $b0)}] \
+                    [expr {$xb + 0.13}] [expr {min($a1, $b1)}]
+                set other [expr {$type eq "n" ? "p" : "n"}]
+                set keep $xa
+                foreach t $list {
+                    if {[lindex $t 0] eq "contact" && [lindex $t 1] eq $other &&
+                        abs([lindex $t 2] - $xb) < 0.01} {
+                        set keep $xb
+                    }
+                }
+                lappend bridged [list $net $type [key [expr {$keep == $xa ? $xb : $xa}]]]
+            }
+        }
+    }
+
+    # every terminal of a routed net on its column
+    set columns [dict create]
+    set reach [dict create]
+    dict for {net list} $terminals {
+        set routed [expr {[llength $list] > 1 || [dict exists $ports $net]}]
+        foreach t $list {
+            lassign $t kind type x y0 y1 l
+            set entry [list $kind $net $y0 $y1 $l]
+            if {$kind eq "contact"} {
+                if {[list $net $type [key $x]] in $bridged} {
+                    set entry [list bridged $net $y0 $y1 $l]
+                } elseif {!$routed} {
+                    set entry [list inner $net $y0 $y1 $l]
+                }
+            }
+            dict set columns [list [key $x] $type] $entry
+        }
+    }
+
+    dict for {column entry} $columns {
+        lassign $column x type
+        lassign $entry kind net y0 y1 l
+        set other [expr {$type eq "n" ? "p" : "n"}]
+        set opposite ""
+        if {[dict exists $columns [list $x $other]]} {
+            set opposite [dict get $columns [list $x $other]]
+        }
+        set row [net_row $rows $net]
+        set rail [expr {($type eq "n" && $net eq "vss") || ($type eq "p" && $net eq "vdd")}]
+
+        if {$kind eq "gate"} {
+            if {$row < 0} {
+                error "$name: gate net $net has no row"
+            }
+            set ty [lindex $row_y $row]
+            set half [expr {max(0.15, $l / 2)}]
+            if {$opposite ne "" && [lindex $opposite 0] eq "gate" && [lindex $opposite 1] eq $net} {
+                # one strap from the NMOS gate to the PMOS gate
+                if {$type eq "p"} {
+                    continue
+                }
+                rect poly [expr {$x - $l / 2}] $y1 [expr {$x + $l / 2}] [lindex $opposite 2]
+            } elseif {$type eq "n"} {
+                if {$opposite ne "" && [lindex $opposite 0] eq "gate" &&
+                    [net_row $rows [lindex $opposite 1]] >= $row} {
+                    error "$name: gate column $x, $net meets [lindex $opposite 1] above it"
+                }
+                rect poly [expr {$x - $l / 2}] $y1 [expr {$x + $l / 2}] $ty
+            } else {
+                rect poly [expr {$x - $l / 2}] $ty [expr {$x + $l / 2}] $y0
+            }
+            rect poly [expr {$x - $half}] [expr {$ty - 0.15}] [expr {$x + $half}] [expr {$ty + 0.15}]
+            rect polycont [expr {$x - 0.08}] [expr {$ty - 0.08}] [expr {$x + 0.08}] [expr {$ty + 0.08}]
+            dict lappend reach $net $x
             continue
         }
-        # strips of the contacts on this column and their common height
-        set x0 [expr {$x - 0.13}]
-        set x1 [expr {$x + 0.13}]
-        set landing_x0 [expr {$x - 0.15}]
-        set landing_x1 [expr {$x + 0.15}]
-        set ya -1e9
-        set yb 1e9
-        foreach contact [dict get $info contacts] {
-            lassign $contact side column geometry
-            lassign [dict get $geometry $side] s0 s1
-            lassign [dict get $geometry contact] c0 c1
-            set base [expr {$margin + $column * $pitch}]
-            set x0 [expr {min($x0, $base + $s0)}]
-            set x1 [expr {max($x1, $base + $s1)}]
-            if {$side eq "right"} {
-                set landing_x0 [expr {min($landing_x0, $base + $s1)}]
-            } else {
-                set landing_x1 [expr {max($landing_x1, $base + $s0)}]
-            }
-            if {$type eq "n"} {
-                set ya [expr {max($ya, $nmos_edge - ($c1 - $c0))}]
-                set yb [expr {min($yb, $nmos_edge)}]
-            } else {
-                set ya [expr {max($ya, $pmos_edge)}]
-                set yb [expr {min($yb, $pmos_edge + $c1 - $c0)}]
-            }
-        }
-        rect metal1 $x0 $ya $x1 $yb
 
-        # a rail column is one block over its strips, which leaves no notch
-        if {$rail} {
-            if {$type eq "n"} {
-                rect metal1 $x0 0.25 $x1 $yb
-            } else {
-                rect metal1 $x0 $ya $x1 [expr {$vdd_y0 + 0.25}]
+        # contact strip of at least the minimum metal-1 area, grown away
+        # from the channel
+        if {$type eq "n"} {
+            set via_y [expr {$y1 - 0.05}]
+            set top [expr {max($y1, $via_y + 0.145)}]
+            set bottom [expr {min($y0, $top - 0.36)}]
+            if {$rail} {
+                set bottom 0.25
             }
-        }
-        if {!$rail || $direct} {
-            set y [expr {($ya + $yb) / 2}]
-            # the landing meets both strips, so a taller strip leaves no notch
-            rect metal1 $landing_x0 [expr {$y - 0.15}] $landing_x1 [expr {$y + 0.15}]
-            dict set vias $key [list $net $y]
-        }
-    }
-
-    # nets that stay on one column need no track
-    set net_columns [dict create]
-    dict for {key via} $vias {
-        dict set net_columns [lindex $via 0] [lindex $key 1] 1
-    }
-
-    # metal-2 columns to the tracks, or straight across where both rows agree
-    set track_x [dict create]
-    for {set c 0} {$c <= $last_column} {incr c} {
-        set x [expr {$margin + $c * $pitch}]
-        set top ""
-        set bottom ""
-        if {[dict exists $vias [list p $c]]} {
-            set top [dict get $vias [list p $c]]
-        }
-        if {[dict exists $vias [list n $c]]} {
-            set bottom [dict get $vias [list n $c]]
-        }
-        if {$top ne "" && $bottom ne "" && [lindex $top 0] eq [lindex $bottom 0]} {
-            set net [lindex $top 0]
-            via1 $x [lindex $top 1]
-            via1 $x [lindex $bottom 1]
-            column_m2 $x [lindex $bottom 1] [lindex $top 1]
-            if {[dict exists $track_y $net]} {
-                if {$net in $upper} {
-                    via2 $x [dict get $track_y $net]
-                } else {
-                    via1 $x [dict get $track_y $net]
-                }
-                dict lappend track_x $net $x
-            }
-            continue
-        }
-        set reach_top ""
-        foreach end [list $top $bottom] row {p n} {
-            if {$end eq ""} {
-                continue
-            }
-            lassign $end net y
-            if {![dict exists $track_y $net]} {
-                if {[dict size [dict get $net_columns $net]] > 1 || [dict exists $ports $net]} {
-                    error "$name: net $net needs a track"
-                }
-                continue
-            }
-            set ty [dict get $track_y $net]
-            via1 $x $y
-            if {$net in $upper} {
-                via2 $x $ty
-            } else {
-                via1 $x $ty
-            }
-            column_m2 $x $y $ty
-            dict lappend track_x $net $x
-            if {$row eq "p"} {
-                set reach_top $ty
-            } elseif {$reach_top ne "" && $ty + 0.15 + 0.21 > $reach_top - 0.15} {
-                error "$name: column $c, track of $net overlaps the PMOS column above"
-            }
-        }
-    }
-
-    # tracks
-    dict for {net y} $track_y {
-        if {![dict exists $track_x $net]} {
-            error "$name: track $net reaches no column"
-        }
-        set xs [lsort -real [dict get $track_x $net]]
-        set x0 [expr {[lindex $xs 0] - 0.15}]
-        set x1 [expr {[lindex $xs end] + 0.15}]
-        if {[dict exists $ports $net]} {
-            if {[dict get $ports $net] eq "left"} {
-                set x0 0
-            } else {
-                set x1 $width
-            }
-        }
-        if {$net in $upper} {
-            track_m3 $x0 $x1 $y
         } else {
-            track_m1 $x0 $x1 $y
+            set via_y [expr {$y0 + 0.05}]
+            set bottom [expr {min($y0, $via_y - 0.145)}]
+            set top [expr {max($y1, $bottom + 0.36)}]
+            if {$rail} {
+                set top [expr {$vdd_y0 + 0.25}]
+            }
         }
+        if {$kind in {inner bridged} || $rail} {
+            if {$type eq "n"} {
+                set top $y1
+                if {!$rail} {
+                    set bottom [expr {min($y0, $top - 0.36)}]
+                }
+            } else {
+                set bottom $y0
+                if {!$rail} {
+                    set top [expr {max($y1, $bottom + 0.36)}]
+                }
+            }
+        }
+        rect metal1 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] $top
+        if {$kind in {inner bridged} || $rail} {
+            continue
+        }
+
+        # a supply contact in the wrong row climbs to its rail on metal 2
+        if {$net in {vdd vss}} {
+            set rail_y [expr {$net eq "vdd" ? $vdd_y0 + 0.25 : 0.25}]
+            if {$opposite ne "" && [lindex $opposite 0] eq "contact" &&
+                [lindex $opposite 1] ni {vdd vss}} {
+                error "$name: supply riser at $x crosses [lindex $opposite 1]"
+            }
+            via1 $x $via_y
+            via1 $x $rail_y
+            column_span $x $via_y $rail_y
+            continue
+        }
+
+        if {$row < 0} {
+            error "$name: net $net has no row"
+        }
+        set ty [lindex $row_y $row]
+        if {$opposite ne "" && [lindex $opposite 0] eq "contact" && [lindex $opposite 1] eq $net} {
+            # one riser from the NMOS contact to the PMOS contact
+            if {$type eq "p"} {
+                continue
+            }
+            set other_y [expr {[lindex $opposite 2] + 0.05}]
+            via1 $x $via_y
+            via1 $x $other_y
+            via1 $x $ty
+            column_span $x $via_y $other_y $ty
+        } else {
+            if {$type eq "n" && $opposite ne "" && [lindex $opposite 0] eq "contact" &&
+                [lindex $opposite 1] ni {vdd vss} &&
+                [net_row $rows [lindex $opposite 1]] >= $row} {
+                error "$name: contact column $x, $net meets [lindex $opposite 1] above it"
+            }
+            via1 $x $via_y
+            via1 $x $ty
+            column_span $x $via_y $ty
+        }
+        dict lappend reach $net $x
     }
 
-    return [dict create width $width height $height track_y $track_y vias $vias \
-                vdd_y0 $vdd_y0]
+    # channel rows
+    set track_y [dict create]
+    set k 0
+    foreach row $rows {
+        set spans {}
+        foreach net $row {
+            if {![dict exists $reach $net]} {
+                error "$name: row net $net reaches no column"
+            }
+            set xs [lsort -real [dict get $reach $net]]
+            set x0 [expr {[lindex $xs 0] - 0.15}]
+            set x1 [expr {[lindex $xs end] + 0.15}]
+            if {[dict exists $ports $net]} {
+                if {[dict get $ports $net] eq "left"} {
+                    set x0 0
+                } else {
+                    set x1 $width
+                }
+            }
+            foreach span $spans {
+                lassign $span other a b
+                if {$x0 < $b + 0.18 && $x1 > $a - 0.18} {
+                    error "$name: $net ($x0 $x1) and $other ($a $b) meet in their row"
+                }
+            }
+            lappend spans [list $net $x0 $x1]
+            track_m1 $x0 $x1 [lindex $row_y $k]
+            dict set track_y $net [lindex $row_y $k]
+        }
+        incr k
+    }
+
+    return [dict create width $width height $height track_y $track_y frame $frame \
+                reach $reach vdd_y0 $vdd_y0 origin $shift]
 }
 
 # -----------------------------------------------------------------------------
@@ -478,48 +563,52 @@ proc build_cell {name devices tracks ports upper {vdd_floor 0.0}} {
 # -----------------------------------------------------------------------------
 
 # every kit device first, so that no cell is left half drawn
-foreach {device type w l column left gate right} [concat $latch_devices $buffer_devices] {
-    device_cell $type $w $l
+foreach {type w l slot nets} [concat $latch_chains $buffer_chains $enable_chains] {
+    device_cell $type $w $l [expr {([llength $nets] - 1) / 2}]
 }
 
-set latch [build_cell gated_latch $latch_devices $latch_tracks $latch_ports $latch_upper]
-set buffer [build_cell cc_buffer $buffer_devices $buffer_tracks $buffer_ports $buffer_upper]
-
-# the enable buffers share the latch's rails, so they sit in its row
-set enable [build_cell enable_buffer $enable_devices $enable_tracks $enable_ports \
-                $enable_upper [dict get $latch vdd_y0]]
-if {abs([dict get $enable height] - [dict get $latch height]) > 1e-6} {
-    error "enable buffer and latch differ in height"
-}
+set latch_frame [frame $latch_chains [llength $latch_rows]]
+set latch  [build_cell gated_latch $latch_chains $latch_rows $latch_ports $latch_frame]
+set enable [build_cell enable_buffer $enable_chains $enable_rows $enable_ports $latch_frame]
+set buffer [build_cell cc_buffer $buffer_chains $buffer_rows $buffer_ports \
+                [frame $buffer_chains [llength $buffer_rows]]]
 
 # -----------------------------------------------------------------------------
 # Top cell
 # -----------------------------------------------------------------------------
-# The buffer sits on the axis with its column 4 at x = 0. Counter B is placed
-# right of the axis and counter A is its mirror image, bit 1 lowest. The
-# cross connections run on metal-2 columns in the gap between them.
+# The buffer sits on the axis below bit 1. Counter B is placed right of the
+# axis and counter A is its mirror image, bit 1 lowest, and bit 2's enable
+# buffers stand between its latches and the gap. The latch rows of both
+# halves run into the gap on metal 1 to metal-2 columns, ordered so that no
+# two rows of one height meet, except B's d input, which crosses on metal 3.
 
 load counter_core
 box values 0 0 0 0
 
 set latch_width  [dict get $latch width]
 set latch_height [dict get $latch height]
-set buffer_width [dict get $buffer width]
-set row_pitch    [expr {$latch_height + $row_gap}]
-set buffer_x     [expr {-($margin + 4 * $pitch)}]
 set enable_width [dict get $enable width]
+set buffer_width [dict get $buffer width]
+set cell_pitch   [expr {$latch_height + $row_gap}]
 set half_width   [expr {$gap_half + $enable_width + $latch_width}]
+set buffer_x     [expr {-([dict get $buffer origin] - 0.5 * $slot_pitch)}]
 
-# Counter edge for each bit. Bit 2 stands further out, with its enable
-# buffers between it and the gap.
+# gap columns, left to right
+set x_qa    [expr {-2 * $slot_pitch}]
+set x_qb    [expr {-$slot_pitch}]
+set x_qab   0.0
+set x_qbb   $slot_pitch
+set x_stack [expr {2 * $slot_pitch}]
+
+# counter edge for each bit; bit 2 stands further out behind its enable buffers
 proc edge {bit} {
     global gap_half enable_width
     return [expr {$bit == 2 ? $gap_half + $enable_width : $gap_half}]
 }
 
 proc row_y {bit} {
-    global buffer row_pitch row_gap
-    return [expr {[dict get $buffer height] + $row_gap + ($bit - 1) * $row_pitch}]
+    global buffer cell_pitch row_gap
+    return [expr {[dict get $buffer height] + $row_gap + ($bit - 1) * $cell_pitch}]
 }
 
 proc track {bit net} {
@@ -538,103 +627,66 @@ set y [snap [row_y 2]]
 getcell enable_buffer child 0 0 parent [snap $gap_half]um ${y}um
 getcell enable_buffer child 0 0 parent [snap -$gap_half]um ${y}um h
 
-# Buffer outputs rise on metal 3 from their own columns to the bit-1
-# enables, which are the lowest tracks, so the risers cross no other wire.
-set rise_y [lindex [dict get [dict get $buffer vias] {p 2}] 1]
-foreach side {-1 1} {
-    set x [expr {$side * 2 * $pitch}]
-    via2 $x $rise_y
-    rect metal3 [expr {$x - 0.11}] [expr {$rise_y - 0.15}] [expr {$x + 0.11}] [expr {[track 1 en] + 0.11}]
+# Buffer outputs climb on metal 2 from their own rows to the bit-1
+# enables, which are the latches' lowest rows.
+set buffer_tracks [dict get $buffer track_y]
+foreach {net side} {outp -1 outn 1} {
+    set x [expr {$side * 2 * $slot_pitch}]
+    set reach [lsort -real [dict get [dict get $buffer reach] $net]]
+    set x0 [expr {min($x, $buffer_x + [lindex $reach 0]) - 0.15}]
+    set x1 [expr {max($x, $buffer_x + [lindex $reach end]) + 0.15}]
+    track_m1 $x0 $x1 [dict get $buffer_tracks $net]
+    via1 $x [dict get $buffer_tracks $net]
+    via1 $x [track 1 en]
+    column_span $x [dict get $buffer_tracks $net] [track 1 en]
+    track_m1 [expr {$side * $gap_half}] [expr {$x - $side * 0.15}] [track 1 en]
 }
 
-# Bit-2 enable buffers: qb1 and qbb1 come in on metal 1 from their gap
-# columns, and each output steps up to metal 3 beside the latch's edge.
-set enable_in_y [expr {[row_y 2] + [dict get [dict get $enable track_y] in]}]
-set enable_out_y [expr {[row_y 2] + [dict get [dict get $enable track_y] out]}]
-if {abs($enable_in_y - [track 2 d]) < 0.45} {
-    error "enable buffer input meets the d crossing of bit 2"
-}
-foreach side {-1 1} {
-    set x_column [expr {$side * $pitch}]
-    track_m1 [expr {$side * $gap_half}] [expr {$x_column - $side * 0.15}] $enable_in_y
-    via1 $x_column $enable_in_y
-    set x_jog [expr {$side * ($gap_half + $enable_width - 0.3)}]
-    via1 $x_jog $enable_out_y
-    column_m2 $x_jog $enable_out_y [track 2 en]
-    via2 $x_jog [track 2 en]
-    track_m3 [expr {$x_jog - $side * 0.15}] [expr {$side * [edge 2]}] [track 2 en]
-}
-
-# gap columns: A output, B outputs by bit parity, stack for B's d input
-set x_qa   [expr {-3 * $pitch}]
-set x_qab  0.0
-set x_d    [expr {3 * $pitch}]
-set previous_qb  [expr {-2 * $pitch}]
-set previous_qbb [expr {2 * $pitch}]
 for {set bit 1} {$bit <= 4} {incr bit} {
-    if {$bit % 2} {
-        set x_qb  [expr {-$pitch}]
-        set x_qbb $pitch
-    } else {
-        set x_qb  [expr {-2 * $pitch}]
-        set x_qbb [expr {2 * $pitch}]
-    }
-
-    # counter A stubs from the left, counter B stubs from the right; bit 2
-    # takes its enables from the enable buffers
-    set stubs_a [list q $x_qa qb $x_qab d $x_qbb db $x_qb]
-    set stubs_b [list q $x_qb qb $x_qbb db $x_qab]
-    if {$bit != 2} {
-        lappend stubs_a en $previous_qb
-        lappend stubs_b en $previous_qbb
-    }
     set x_edge [edge $bit]
-    foreach {net x} $stubs_a {
-        track_m3 -$x_edge [expr {$x + 0.15}] [track $bit $net]
-        if {$bit != 1 || $net ne "en"} {
-            via2 $x [track $bit $net]
-        }
+
+    # rows into the gap: A from the left on metal 1, B from the right
+    foreach {net x} [list q $x_qa qb $x_qab d $x_qbb db $x_qb] {
+        track_m1 -$x_edge [expr {$x + 0.15}] [track $bit $net]
+        via1 $x [track $bit $net]
     }
-    foreach {net x} $stubs_b {
-        track_m3 [expr {$x - 0.15}] $x_edge [track $bit $net]
-        if {$bit != 1 || $net ne "en"} {
-            via2 $x [track $bit $net]
-        }
+    foreach {net x} [list q $x_qb qb $x_qbb db $x_qab] {
+        track_m1 [expr {$x - 0.15}] $x_edge [track $bit $net]
+        via1 $x [track $bit $net]
     }
 
-    # B's d input drops to metal 1 to cross A's d stub on its way to qa
+    # B's d input steps up to metal 3 beside its edge and crosses to qa
     set y_d [track $bit d]
-    track_m3 [expr {$x_d - 0.15}] $x_edge $y_d
-    via2 $x_d $y_d
-    rect metal2 [expr {$x_d - 0.15}] [expr {$y_d - 0.25}] [expr {$x_d + 0.15}] [expr {$y_d + 0.25}]
-    via1 $x_d $y_d
-    track_m1 [expr {$x_qa - 0.15}] [expr {$x_d + 0.15}] $y_d
-    via1 $x_qa $y_d
+    track_m1 [expr {$x_stack - 0.15}] $x_edge $y_d
+    via1 $x_stack $y_d
+    rect metal2 [expr {$x_stack - 0.145}] [expr {$y_d - 0.145}] [expr {$x_stack + 0.355}] [expr {$y_d + 0.145}]
+    via2 $x_stack $y_d
+    track_m3 [expr {$x_qa - 0.145}] [expr {$x_stack + 0.145}] $y_d
+    via2 $x_qa $y_d
+    rect metal2 [expr {$x_qa - 0.1}] [expr {$y_d - 0.145}] [expr {$x_qa + 0.1}] [expr {$y_d + 0.145}]
 
-    # columns; qb and qbb rise to the next bit's enables
-    set top_qb  [track $bit q]
-    set top_qbb [track $bit qb]
-    if {$bit == 1} {
-        set top_qb  $enable_in_y
-        set top_qbb $enable_in_y
-    } elseif {$bit < 4} {
-        set top_qb  [track [expr {$bit + 1}] en]
-        set top_qbb [track [expr {$bit + 1}] en]
+    # enables of the next bit: bit 2 through its enable buffers
+    set next_en ""
+    if {$bit < 4} {
+        set next_en [track [expr {$bit + 1}] en]
+        foreach x [list $x_qb $x_qbb] side {-1 1} {
+            track_m1 [expr {$side * $gap_half}] [expr {$x - $side * 0.15}] $next_en
+            via1 $x $next_en
+        }
     }
-    column_span $x_qa  $y_d [track $bit q]
-    column_span $x_qab [track $bit db] [track $bit qb]
-    column_span $x_qb  [track $bit db] [track $bit q] $top_qb
-    column_span $x_qbb $y_d [track $bit qb] $top_qbb
 
-    # output ports on their columns
-    foreach {port x net} [list qa $x_qa q qab $x_qab qb qb $x_qb q qbb $x_qbb qb] {
+    # columns
+    column_span $x_qa  [track $bit q]  $y_d
+    column_span $x_qab [track $bit qb] [track $bit db]
+    column_span $x_qb  [track $bit q]  [track $bit db] {*}$next_en
+    column_span $x_qbb [track $bit qb] $y_d {*}$next_en
+
+    # output ports on their columns, at each column's lowest via
+    foreach {port x net} [list qa $x_qa q qab $x_qab db qb $x_qb db qbb $x_qbb d] {
         set y [track $bit $net]
-        port_label $port$bit metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] \
-            [expr {$x + 0.1}] [expr {$y + 0.15}] output signal
+        port_label $port$bit metal2 [expr {$x - 0.1}] [expr {$y - 0.145}] \
+            [expr {$x + 0.1}] [expr {$y + 0.145}] output signal
     }
-
-    set previous_qb $x_qb
-    set previous_qbb $x_qbb
 }
 
 # rails across the gap and out to the straps on both sides
@@ -668,13 +720,12 @@ foreach side {-1 1} {
 }
 
 # input and supply ports
-set buffer_tracks_y [dict get $buffer track_y]
-set y [dict get $buffer_tracks_y inp]
-port_label phip metal1 [expr {$buffer_x - 0.6}] [expr {$y - 0.15}] \
-    [expr {$buffer_x + 0.4}] [expr {$y + 0.15}] input signal
-set y [dict get $buffer_tracks_y inn]
-port_label phin metal1 [expr {$buffer_x + $buffer_width - 0.4}] [expr {$y - 0.15}] \
-    [expr {$buffer_x + $buffer_width + 0.6}] [expr {$y + 0.15}] input signal
+set y [dict get $buffer_tracks inp]
+port_label phip metal1 [expr {$buffer_x - 0.6}] [expr {$y - 0.11}] \
+    [expr {$buffer_x + 0.2}] [expr {$y + 0.11}] input signal
+set y [dict get $buffer_tracks inn]
+port_label phin metal1 [expr {$buffer_x - 0.6}] [expr {$y - 0.11}] \
+    [expr {$buffer_x + 0.2}] [expr {$y + 0.11}] input signal
 set xa [expr {-($half_width + 0.4)}]
 port_label vdd metal2 [expr {$xa - 0.6}] [expr {$top_y - 1.0}] $xa $top_y inout power
 set xa [expr {-($half_width + 1.4)}]

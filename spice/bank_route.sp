@@ -12,34 +12,34 @@
 + qb1 qb2 qb3 qb4 qbb1 qbb2 qbb3 qbb4 vss
 
 * bit 1, channels 8 and 9
-xwb1  qb1  vss cparasitic c=3.4f   $ 17 um, 16 down and 1 along
-xwbb1 qbb1 vss cparasitic c=3.4f   $ matched to qb1
-xwa1  qa1  vss cparasitic c=4.4f   $ 22 um, 16 down and 6 along
-xwab1 qab1 vss cparasitic c=4.4f   $ matched to qa1
+xwb1  qb1  vss cparasitic c=2.6f   $ 13 um, 12 down and 1 along
+xwbb1 qbb1 vss cparasitic c=2.6f   $ matched to qb1
+xwa1  qa1  vss cparasitic c=3.4f   $ 17 um, 12 down and 5 along
+xwab1 qab1 vss cparasitic c=3.4f   $ matched to qa1
 
 * bit 2, channels 10 and 11
-xwb2  qb2  vss cparasitic c=7.4f   $ 37 um, 28 down and 9 along
-xwbb2 qbb2 vss cparasitic c=7.4f
-xwa2  qa2  vss cparasitic c=8.4f   $ 42 um, 28 down and 14 along
-xwab2 qab2 vss cparasitic c=8.4f
+xwb2  qb2  vss cparasitic c=5.8f   $ 29 um, 21 down and 8 along
+xwbb2 qbb2 vss cparasitic c=5.8f
+xwa2  qa2  vss cparasitic c=6.6f   $ 33 um, 20 down and 13 along
+xwab2 qab2 vss cparasitic c=6.6f
 
 * bit 3, channels 12 and 13
-xwb3  qb3  vss cparasitic c=11.2f  $ 56 um, 39 down and 17 along
-xwbb3 qbb3 vss cparasitic c=11.2f
-xwa3  qa3  vss cparasitic c=12.2f  $ 61 um, 39 down and 22 along
-xwab3 qab3 vss cparasitic c=12.2f
+xwb3  qb3  vss cparasitic c=9.2f   $ 46 um, 29 down and 17 along
+xwbb3 qbb3 vss cparasitic c=9.2f
+xwa3  qa3  vss cparasitic c=10.0f  $ 50 um, 29 down and 21 along
+xwab3 qab3 vss cparasitic c=10.0f
 
 * bit 4, channels 14 and 15
-xwb4  qb4  vss cparasitic c=15.2f  $ 76 um, 51 down and 25 along
-xwbb4 qbb4 vss cparasitic c=15.2f
-xwa4  qa4  vss cparasitic c=16.2f  $ 81 um, 51 down and 30 along
-xwab4 qab4 vss cparasitic c=16.2f
+xwb4  qb4  vss cparasitic c=12.4f  $ 62 um, 38 down and 24 along
+xwbb4 qbb4 vss cparasitic c=12.4f
+xwa4  qa4  vss cparasitic c=13.2f  $ 66 um, 37 down and 29 along
+xwab4 qab4 vss cparasitic c=13.2f
 
 .ends bank_route
 
 * Phase 7 from the ring's corner cell to the buffer inputs at the core's
-* lower edge, both wires matched to the longer (n7 to phin).
+* lower edge, both wires matched to the longer (n7 to phip).
 .subckt tap_route p7 n7 vss
-xwp7 p7 vss cparasitic c=1.8f  $ 9 um
-xwn7 n7 vss cparasitic c=1.8f  $ 9 um
+xwp7 p7 vss cparasitic c=0.8f  $ 4 um
+xwn7 n7 vss cparasitic c=0.8f  $ 4 um
 .ends tap_route

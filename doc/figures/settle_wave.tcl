@@ -51,7 +51,7 @@ set tend  [lindex $times end]
 proc differential {table plus minus} {
     measure::difference [measure::column $table v($plus)] [measure::column $table v($minus)]
 }
-set phase0 [differential $table p0 n0]
+set clock  [differential $table n7 p7]
 set bit_a  [differential $table qa1 qab1]
 set bit_b  [differential $table qb1 qbb1]
 
@@ -65,19 +65,19 @@ set period [dict get $check median_period]
 
 set data [file rootname $output].dat
 set channel [open $data w]
-foreach t $times vdd [measure::column $table v(vdd)] a $phase0 b $bit_a c $bit_b {
+foreach t $times vdd [measure::column $table v(vdd)] a $clock b $bit_a c $bit_b {
     puts $channel [format "%.5f %s %s %s %s" [expr {$t * 1e9}] $vdd $a $b $c]
 }
 close $channel
 
 # Zoom on the last two periods of the window, 2 ns before the end, with the
-# 40% mark after each phase-0 edge that the bits follow (A on rising, B on
-# falling).
+# 40% mark after each edge of the counter's clock phase (n7 - p7) that the
+# bits follow (A on rising, B on falling).
 set zoom_stop  [expr {$tend - 2e-9}]
 set zoom_start [expr {$zoom_stop - 2.0 * $period}]
 set marks {}
 foreach kind {rise fall} colour {"#c0392b" "#1e8449"} {
-    foreach edge [measure::crossings $times $phase0 0.0 $kind] {
+    foreach edge [measure::crossings $times $clock 0.0 $kind] {
         set limit [expr {$edge + 0.4 * $period}]
         if {$edge >= $zoom_start && $limit <= $zoom_stop} {
             lappend marks [format "set arrow from %.5f, graph 0 to %.5f, graph 1 nohead dt 2 lw 1.5 lc rgb '%s'" \
@@ -103,13 +103,13 @@ puts $channel "set ylabel 'voltage (V)'"
 puts $channel "set key outside right top"
 puts $channel "set xrange \[0:[format %.3f [expr {$tend * 1e9}]]\]"
 puts $channel "plot '$data' using 1:2 with lines lw 1.5 lc rgb '#7f8c8d' title 'vdd', \\"
-puts $channel "     '' using 1:3 with lines lw 1.5 lc rgb '#2471a3' title 'phase 0', \\"
+puts $channel "     '' using 1:3 with lines lw 1.5 lc rgb '#2471a3' title 'n7 - p7', \\"
 puts $channel "     '' using 1:4 with lines lw 1.5 lc rgb '#c0392b' title 'A1', \\"
 puts $channel "     '' using 1:5 with lines lw 1.5 lc rgb '#1e8449' title 'B1'"
 puts $channel "set xlabel 'time (ns)'"
 puts $channel "set xrange \[[format %.3f [expr {$zoom_start * 1e9}]]:[format %.3f [expr {$zoom_stop * 1e9}]]\]"
 puts $channel [join $marks \n]
-puts $channel "plot '$data' using 1:3 with lines lw 1.5 lc rgb '#2471a3' title 'phase 0', \\"
+puts $channel "plot '$data' using 1:3 with lines lw 1.5 lc rgb '#2471a3' title 'n7 - p7', \\"
 puts $channel "     '' using 1:4 with lines lw 1.5 lc rgb '#c0392b' title sprintf('A1, %.3f T', $figure(settle_a1)), \\"
 puts $channel "     '' using 1:5 with lines lw 1.5 lc rgb '#1e8449' title sprintf('B1, %.3f T', $figure(settle_b1)), \\"
 puts $channel "     NaN with lines dt 2 lc rgb 'black' title '0.4 T after the edge'"

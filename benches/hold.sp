@@ -99,8 +99,10 @@ bselect select 0 v=v(xs.n7)-v(xs.p7)
 * A level is measured from settle after its step (5.2 ns at the first, once
 * the ring has recovered from the base pulse) and ends at its third crossing
 * of the counter's clock phase, or limitL later where the ring is too slow
-* or stopped.
-.param limit1=10n limit2=30n limit3=40n limit4=60n
+* or stopped. Just after the step to vdd the ring at slow_cold runs a
+* period of some 28 ns and slower still while its rail settles, so the
+* last level waits up to 100 ns.
+.param limit1=10n limit2=30n limit3=40n limit4=100n
 .model settle_time d_buffer (rise_delay={settle} fall_delay=1e-12)
 .model first_arm   d_buffer (rise_delay=2.2n fall_delay=2.2n)
 .model edge_width  d_buffer (rise_delay=5e-12 fall_delay=5e-12)

@@ -306,3 +306,123 @@ the model. At slow_hot the fit of order 4 then leaves 35 ppm worst
 residual (0.3 ppm at order 7), and the model reads 73.92 dB, 74.21 dB one
 order below and 73.06 dB one order above (signoff sim, model bench at
 slow_hot).
+
+23. Hand-over hold gone at low ring frequency
+---------------------------------------------
+
+The counter buffer took phase 7, one stage ahead of phase 0, while the
+readout selected A or B by the sampled phase 0. The hold after a sample
+that read the old phase 0 was therefore the buffer and latch delay less
+T/16, which vanishes where the ring is slow (design review finding 26: at
+slow_cold about 10 ps at 0.8 V input, and +16/-16 code pairs at 0.9 V). The
+mc and settle benches ran at 0 V only and did not show it. Fix: the readout
+rotates the sampled phases so that the complement of phase 7, the phase
+that clocks the counter, leads the fine count and selects A or B, so the
+hold is the whole buffer and latch delay at every frequency. Timed from its
+own clocking edge, bit 1 then read 0.411 T at slow_hot (settle bench, old
+route), 0.397 T with the floorplan's shorter route, and 0.4385 T at -0.1 V
+input, which the counter redraw below had to win back.
+
+24. Tune benches left out the buffer's wiring on phase 7
+--------------------------------------------------------
+
+benches/ring_loads.sp loaded phase 7 with the counter buffer's input gate
+alone, while the slice also carries the core's own input wiring (2.1 and
+1.7 fF from the extraction) and, from the floorplan, 9 um of route to the
+buffer. With both added the tuning range at slow_hot fell from 522.2 to
+505.1 MHz and f at 0 V at fast_cold from 1.628 to 1.587 GHz (tune bench).
+The redrawn core (failure 28) cut them to 1.3 and 1.1 fF and 4 um, which
+gives 512.8 MHz and 1.606 GHz.
+The model's curve then lay 0.6 to 1.1% below the clocked slice's own
+frequency instead of above it, because ring_loads holds the amplifiers'
+input devices in inversion at all times, while in the slice their sources
+rise and cut them off while the clock is low. The model bench prints this
+offset at its three inputs as the model's limit.
+
+25. Model bench rejected a running ring at its input steps
+----------------------------------------------------------
+
+The model bench checked the whole three-level transient with one ring
+check, whose period test compares each cycle with the median of its
+neighbours. At slow_cold the period nearly doubles from 0.4 to 0.7 V, and
+with a larger amplifier input pair the cycles at the steps fell outside
+the check's band, so a running ring gave no figure. Fix: the ring is
+checked in each level's scored window.
+
+26. Pair bench low at slow_hot
+------------------------------
+
+The first cut of the pair bench measured its first tune level from 3 ns.
+The start aid's detector starts discharged, so at slow_hot its kick holds
+phase 3 for about 5 ns and the period settles only after about 7 ns. The
+curve could not be fitted under 100 ppm below order 7 and the pair read
+57.1 to 60.8 dB. Fix: the first level is measured from 10 ns, and slow_hot
+then gives 73.5 to 74.7 dB.
+
+27. Hold bench scored correct codes as errors at slow levels
+------------------------------------------------------------
+
+The first hold bench moved every instant by one mean amplifier flip per
+level when it formed the ring's reference phase. At the slow levels the
+phase-7 amplifier flips up to 90 ps apart on rising and falling edges, so
+two-code differences appeared where the readout was right. Fix: each
+instant is moved by the flip of its own kind of edge. With the ring
+stalled above full scale, a phase inside the ideal latches' 1 mV band also
+left the readout's code unknown; those latches now decide from 1 uV.
+
+28. Bit 1 late once timed from its own clocking edge
+----------------------------------------------------
+
+After the readout began selecting by the counter's own clock phase (failure
+23), bit 1 read 0.3969 and 0.3847 T at the slow corners at 0 V and 0.4384
+and 0.4235 T at -0.1 V, and 0.4361 T at ss with bcs passives, -40 C and
+-0.1 V (settle bench, extracted core). Removing wiring from scratch copies of
+the extraction showed where the time went at slow_hot and -0.1 V: all the
+core's wiring 0.19 T, the enables php and phn 0.09 T, the bit-1 outputs
+0.086 T, setb and resetb 0.046 T. The buffer was already at its optimum
+(its PMOS at 1.0 or 1.8 um and wider followers all lost, and 1.6 um broke
+power-up). Fix: the core was redrawn from multi-finger device chains that
+share their contacts, so the latch row shrank from 19.2 to 9.8 um and the
+core from 56.40 x 53.97 to 34.52 x 40.25 um, and the latch's NAND input
+stacks went to 1.2 um and its output PMOS to 3.6 um. The attempts are
+listed below (settle bench, A1 / B1 in periods).
+
+=====================================  ===========  ===========  ===========  ===========  ===========
+Attempt                                slow_hot     slow_cold    slow_hot     slow_cold    ss, bcs,
+                                       0 V          0 V          -0.1 V       -0.1 V       -0.1 V
+=====================================  ===========  ===========  ===========  ===========  ===========
+as landed                              .397 / .396  .385 / .385  .438 / .428  .423 / .424  .435 / .436
+redrawn, old sizes                     .357 / .379  .349 / .369  .386 / .409  .385 / .415  .395 / .420
+stacks 1.2 um, output PMOS 3.6 um      .335 / .350  .328 / .341  .362 / .379  .361 / .385  .372 / .389
+q holder 0.9 um (adopted)              .340 / .355  .334 / .345  .367 / .384  .368 / .389  .378 / .393
+=====================================  ===========  ===========  ===========  ===========  ===========
+
+B1 trails A1 by about 0.02 T because qb1 and qbb1 also run up to bit 2's
+enable buffers, about 2 fF more than A1's outputs.
+
+29. Counter one period late out of power-up after the latch resizing
+--------------------------------------------------------------------
+
+With the output PMOS at 3.6 um the counter took 1.94 periods to count in
+step at slow_hot, against the 2-period row. At the first enable B1 had not
+resolved (its outputs near 0.5 V), so A1 saw d and db both near 0.55 V,
+setb sagged to 0.35 V and the wide xpq1 pulled qa1 back up, and A1 ended
+the phase with both outputs high. The wide, balanced output PMOS dilute
+the imbalance of the holding devices that sets the power-up state, and a
+wider local inverter did not help. Fix: the q holder (xpq2) is 0.9 um,
+which gives 0.96 and 0.06 periods at the slow corners and costs about
+0.004 T of settling.
+
+30. Core redraw: contact pitch, Magic's scale and metal-1 area
+--------------------------------------------------------------
+
+Three faults of the first redrawn script were caught by DRC or by wrong
+geometry. The generator draws fingers under 0.3 um with dogbone contacts
+0.57 um apart instead of the 0.51 um finger pitch, which gave Act.b and
+M1.b errors in chains; the input PMOS went to 0.3 um and the remaining
+narrow devices stand alone. The script read contact positions from the
+written device cells in 0.005 um units, but Magic writes 0.01 um units
+unless the file carries a magscale line; the old script worked only
+because all its device files carried one, and the reader now honours it.
+Unrouted inner contacts of 0.35 um fingers were under the metal-1 minimum
+area, so every contact strip is grown to 0.36 um.

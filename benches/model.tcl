@@ -26,8 +26,8 @@ set p [lmap k {0 1 2 3 4 5 6 7} {measure::column $table v(p$k)}]
 set n [lmap k {0 1 2 3 4 5 6 7} {measure::column $table v(n$k)}]
 set phase0 [measure::difference [lindex $p 0] [lindex $n 0]]
 
-# The ring starts in the first level, which is measured from 15 ns on.
-if {[catch {model::step_curve $times [measure::column $table v(src)] $p $n 17 15e-9 3e-9 2} steps]} {
+# The ring starts in the first level, which is measured from 10 ns on.
+if {[catch {model::step_curve $times [measure::column $table v(src)] $p $n 17 10e-9 0.5e-9 2} steps]} {
     puts "tune run: $steps: no figure"
     exit 0
 }

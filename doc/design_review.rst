@@ -12,9 +12,14 @@ cases by hand. Finding 14 was then shown in simulation (doc/failures.rst,
 failure 15); finding 15 is covered by the model bench. Findings 16 to 24
 come from a review of the first cut, which read its netlists, benches,
 measurement code and the waveforms of one CI run. Finding 25 of that review
-concerns the model and is covered by the model bench. The figures quoted
-as covered come from the clean-clone `signoff run` of commit eda4a43
-(datasheet section 5).
+concerns the model and is covered by the model bench. Findings 26 to 31
+come from a review of the landed specification, which read its netlists,
+layout script, benches, model and flow and the waveforms of one CI run,
+and simulated the ring's mismatch and the counter over the input range.
+The figures quoted as covered come from the clean-clone `signoff run` of
+commit CI_COMMIT (datasheet section 5); those of findings 1 to 25 were
+first shown in the run of commit eda4a43, and each test named there still
+runs in CI.
 
 .. list-table::
    :header-rows: 1
@@ -277,3 +282,70 @@ as covered come from the clean-clone `signoff run` of commit eda4a43
        tests/model_test.tcl for the fit and the choice of order
      - covered; orders 3 to 4, worst residual 16 to 82 ppm; one order more
        or less moves the SNDR by 0.9 dB at most (datasheet section 6)
+   * - 26
+     - The counter was clocked by phase 7 while the readout selected A or
+       B by the sampled phase 0, so the hand-over's hold was the buffer
+       and latch delay less T/16, about 10 ps at 0.8 V input at
+       slow_cold, with +16/-16 code pairs at 0.9 V. mc and settle ran at
+       0 V only.
+     - over-range silicon failure; no margin at full scale
+     - The readout rotates its sampled phases so that the complement of
+       phase 7, which clocks the counter, selects A or B and leads the
+       fine count; the model's counter is clocked by phase 7 too. Bit 1
+       is timed from that edge and was won back by a redrawn, faster
+       core (doc/failures.rst, failures 23 and 28).
+     - hold bench at slow_hot and slow_cold, 2 fixed-seed samples, inputs
+       -0.1, 0.8, 0.9 V and vdd (project rows counter_hold and
+       overrange_codes); mc on phase 7; project row
+       counter_settle_negative; make test-measure (tests/hold_test.tcl)
+     - covered; least hold HOLD_LEAST, 0 code errors (datasheet section 5)
+   * - 27
+     - The pair model gave both slices one curve and corrected with an odd
+       cubic, so even-order cancellation was perfect by construction;
+       about 9% of mismatched pairs fall under 62 dB at tt.
+     - model_sndr met only because the slices are identical
+     - The pair bench simulates both slices' rings and networks in one
+       mismatch sample, gives each slice its own curve, jitter estimate
+       and seed, and corrects with the full cubic fitted to the pair's
+       own static transfer; the odd fit's SNDR is printed beside it.
+     - pair bench at every corner, 4 samples (model_sndr on
+       pair.sndr_db); tests/pair_test.tcl
+     - covered; PAIR_LEAST dB at worst (datasheet section 6)
+   * - 28
+     - bank_route counted only the run along the bank, not the way out of
+       the core, whose bit-1 ports sit near its centre.
+     - counter_settle rests on an unplaced route
+     - A slice floorplan puts the core's bit-1 ports over bank channels 8
+       and 9 and the ring over channels 0 to 7 (datasheet section 4); every
+       estimated route is taken from it, with its length beside it.
+     - settle bench at both slow corners with the floorplanned route, and
+       at -0.1 V (project row counter_settle_negative); make crossings
+     - covered; SETTLE_FIGURES
+   * - 29
+     - The model's curve came from an unclocked ring; the clocked slice's
+       own frequency differs by an input-dependent amount that the 2% row
+       absorbed unseen.
+     - weak figure
+     - The model bench measures the clocked ring's frequency at each of
+       its three inputs from its phase-0 crossings and prints the offset
+       against the model's curve and its spread, as the model's stated
+       limit.
+     - model bench at every corner
+     - covered; OFFSET_FIGURES (datasheet section 6)
+   * - 30
+     - The rconn_third fault was caught only where the slower ring stopped
+       near full scale.
+     - the model's circuit fault moved its figure by stopping the ring
+     - Fault amp_input_pair replaces it: the amplifiers' input pair is made
+       twice as wide while the tune benches' copy of that device keeps
+       its size, which the model's agreement must catch.
+     - planted fault amp_input_pair, fails model_agreement
+     - covered; FAULT_FIGURES
+   * - 31
+     - make sim-typ failed on a fresh clone, because its ramp run needs the
+       counter core's GDS, which only make layout wrote; make corners and
+       make mc-core had the same gap.
+     - the main job fails on a fresh machine
+     - sim-typ, corners and mc-core depend on the layout target.
+     - make sim-typ from a fresh clone with an empty HOME
+     - covered; SIMTYP_FIGURES

@@ -273,23 +273,10 @@ proc model::delays {times reference reference_level node node_level windows} {
     set references [measure::crossings $times $reference $reference_level both]
     set found {}
     foreach t [measure::crossings $times $node $node_level both] {
-        set inside 0
-        foreach window $windows {
-            lassign $window t0 t1
-            if {$t >= $t0 && $t <= $t1} {
-                set inside 1
-            }
-        }
-        if {!$inside} {
+        if {![Inside $t $windows]} {
             continue
         }
-        set before {}
-        foreach r $references {
-            if {$r > $t} {
-                break
-            }
-            set before $r
-        }
+        set before [Preceding $references $t]
         if {$before ne {}} {
             lappend found [expr {$t - $before}]
         }
@@ -312,13 +299,7 @@ proc model::worst_delay {times reference reference_level nodes node_level window
             if {![Inside $t $windows]} {
                 continue
             }
-            set before {}
-            foreach r $references {
-                if {$r > $t} {
-                    break
-                }
-                set before $r
-            }
+            set before [Preceding $references $t]
             if {$before eq {}} {
                 continue
             }
@@ -333,6 +314,18 @@ proc model::worst_delay {times reference reference_level nodes node_level window
         measure::Fail worst_delay "no crossing of any node inside the windows"
     }
     list $worst $count
+}
+
+# Last of the sorted instants at or before t, empty where none is
+proc model::Preceding {instants t} {
+    set before {}
+    foreach r $instants {
+        if {$r > $t} {
+            break
+        }
+        set before $r
+    }
+    return $before
 }
 
 proc model::Inside {t windows} {

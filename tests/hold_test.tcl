@@ -13,24 +13,7 @@ source [file join $here .. benches slice_codes.tcl]
 # Matching and signals
 # =============================================================================
 
-# Expected value and tolerance, or a list of such pairs
-proc approx {expected actual} {
-    if {[llength $expected] == 2 && [llength [lindex $expected 0]] == 1} {
-        set expected [list $expected]
-    }
-    if {[llength $expected] != [llength $actual]} {
-        return 0
-    }
-    foreach pair $expected value $actual {
-        lassign $pair target tolerance
-        if {![string is double -strict $value]
-            || abs($value - $target) > $tolerance} {
-            return 0
-        }
-    }
-    return 1
-}
-tcltest::customMatch approx approx
+source [file join $here approx.tcl]
 
 # Counter's clock phase over 0 to 12 ns in 2 ps steps, a sine of 2 ns period
 # that crosses zero rising at 1, 3, 5 ... ns and falling at 2, 4, 6 ... ns

@@ -14,24 +14,7 @@ set cases [file join $here cases]
 # Matching and signals
 # =============================================================================
 
-# Expected value and tolerance, or a list of such pairs
-proc approx {expected actual} {
-    if {[llength $expected] == 2 && [llength [lindex $expected 0]] == 1} {
-        set expected [list $expected]
-    }
-    if {[llength $expected] != [llength $actual]} {
-        return 0
-    }
-    foreach pair $expected value $actual {
-        lassign $pair target tolerance
-        if {![string is double -strict $value]
-            || abs($value - $target) > $tolerance} {
-            return 0
-        }
-    }
-    return 1
-}
-tcltest::customMatch approx approx
+source [file join $here approx.tcl]
 
 # Ring of eight differential phases, 0.6 V common mode, 0.3 V amplitude.
 # The ring's own phase theta advances by one over each entry of periods, and

@@ -16,12 +16,17 @@ raises vtune, lowers the voltage across the ring and slows it. A start-up
 aid on phase 3 detects a stopped ring and pulls one of its nodes low.
 Sixteen StrongARM sense amplifiers, clocked at 125 MHz, sample the eight
 differential phases and the eight outputs of a double connected 4-bit
-counter. A buffer on phase 7, one stage ahead of phase 0, clocks the
-counter. Counter A toggles on the rising edge of the buffered phase and
-counter B copies it on the falling edge; the sampled phase 0 selects bit 1
-from A or B, and each selected bit selects the next (Design of
-power-efficient VCO-ADCs using coarse-fine readout structures, sections 2.4
-and 3.3). The readout forms s = 16C + F and outputs d(k) = s(k) - s(k-1)
+counter. A buffer on phase 7 clocks the counter. Counter A toggles on the
+rising edge of the buffered phase (n7 above p7) and counter B copies it on
+the falling edge; the complement of sampled phase 7, the phase that clocks
+the counter, selects bit 1 from A or B, and each selected bit selects the
+next (Design of power-efficient VCO-ADCs using coarse-fine readout
+structures, sections 2.4 and 3.3). The edge that toggles a counter is thus
+also the edge that moves the selection away from it, so a sample that
+still reads the old phase finds that counter holding for the whole buffer
+and latch delay, at any ring frequency. The readout (rtl/readout.sv)
+rotates the fine phases to match, so that the same complement of phase 7
+leads the fine count, forms s = 16C + F and outputs d(k) = s(k) - s(k-1)
 modulo 256, which is 16 f_VCO / f_s.
 
 The slice's pins are listed in the table below.
@@ -126,15 +131,47 @@ counter_core   buffer and double counter, drawn (section 8)      0.25 mW
 cc_buffer      NMOS inputs, cross-coupled PMOS load              (in core)
 gated_latch    gated NAND latch with pull-down stacks            (in core)
 counter4       double connected counter of eight latches         (in core)
-bank_route     route from the counter to channels 8 to 15        -
+bank_route     counter to channels 8 to 15, phase 7 to buffer    -
 sense_amp      StrongARM with NAND SR latch                      0.30 mW
 clock_driver   two inverters for sixteen clock pins              (bank)
 =============  ================================================  ==========
 
-The route from the counter outputs to the bank is outside the drawn core
-and is estimated at 0.2 fF/um with the bank's 4 um pitch. The bank reads
-the counter from bit 1 outwards (channel 8 qb1, channel 9 qa1, and so on),
-so bit 1's route is the shortest.
+The slice's floorplan sets the routes between the blocks, which are
+carried as estimated wire until the slice is drawn. The counter core sits
+on the sense bank with its output gap over channels 8 and 9, so that bit
+1's ports lie 11 um above the bank. The ring, estimated at 32 x 16 um,
+sits over channels 0 to 7 under the core's left side, with its phase-7
+cell at the buffer's inputs. The bank therefore steps up by the ring's
+height between channels 7 and 8, and its clock line climbs 16 um there.
+The clock driver stands beside channel 0. The figure below is drawn by
+doc/figures/floorplan.tcl (make figure-floorplan) from the drawn core's
+outline and ports.
+
+.. image:: figures/floorplan.png
+
+Each counter route drops on metal 4 from its port over the core to 1 um
+below it and runs along the bank to its channel, and the two wires of a bit
+are matched to the longer. Every route is taken at 0.2 fF/um, as listed
+below (spice/bank_route.sp, spice/ring8.sp, spice/sense_bank.sp).
+
+====================================  ===========  ======================
+Route                                 Length       Each wire
+====================================  ===========  ======================
+qb1, qbb1 to channel 8                13 um        2.6 fF
+qa1, qab1 to channel 9                17 um        3.4 fF
+bit 2 (channels 10, 11)               29, 33 um    5.8, 6.6 fF
+bit 3 (channels 12, 13)               46, 50 um    9.2, 10.0 fF
+bit 4 (channels 14, 15)               62, 66 um    12.4, 13.2 fF
+p7, n7 to the buffer (tap_route)      4 um         0.8 fF
+each phase to its channel             7.5 um       1.5 fF
+bank clock line, channels 7 to 8      16 um more   20 ohm, 3.2 fF more
+====================================  ===========  ======================
+
+The ring's 7.5 um a phase is a budget for the ring's own layout, which is
+not drawn yet. The tune benches load phase 7 with the buffer's input
+devices, this route and the core's own input wiring from the extraction
+(1.25 fF on p7 and 1.08 fF on n7, section 8), carried as 1.3 and 1.1 fF,
+as the slice does.
 
 5 Results
 ---------
@@ -247,9 +284,16 @@ latches toggles with the counter's delays, and the sixteen sense amplifiers
 sample x and the counter bits at the clock's rising edge and resolve after
 the amplifiers' delay, so that the same rtl/readout.sv forms the codes. The
 pair (model/pair_model.sv) drives two slices at 0.4 V +/- vd/2 with seeds
-101 and 202. The difference y of their codes is corrected by
-vd = b1 y + b3 y^3, which is fitted by least squares to the pair's static
-transfer at 17 inputs from -0.8 to 0.8 V, each the mean of 256 samples.
+101 and 202. The difference y of their codes is corrected by the cubic
+vd = b0 + b1 y + b2 y^2 + b3 y^3, which the model and pair benches fit by
+least squares to the pair's static transfer at 17 inputs from -0.8 to
+0.8 V, each the mean of 256 samples. The coefficients hold only at the
+process, supply and temperature at which they were fitted. A cubic fitted
+at one corner, or at 1.2 V and 27 C, and held at the supply and
+temperature ends fails the 62 dB row, so the correction must be fitted
+again at the operating supply and temperature. Every SNDR figure below is
+for a cubic fitted at its own corner; those of the run of section 5 were
+taken with its odd form, vd = b1 y + b3 y^3.
 
 The model bench (benches/model.tcl) takes every parameter from simulations
 of the blocks at the same corner, as listed below.
@@ -346,8 +390,8 @@ counter latches and the readout's registers 64 times, asserts and releases
 reset at random instants, and counts every output bit that is unknown after
 the first reset. In the run of section 5 it checked 11956 codes, 3629 of
 them with a bubble, and 130 resets, with no failure and no unknown bit.
-The planted fault that makes the mux chain select A when phase 0 reads 1
-fails it.
+The planted fault that swaps the mux chain's first selection, so that bit
+1 is taken from counter A just as A toggles, fails it.
 
 The readout goes through the kit's stock OpenROAD flow (flow/pnr.sh) at
 8.0 ns, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
@@ -381,43 +425,63 @@ corner. An amplifier that takes up to 2.8 ns on a near-metastable input
 The counter core (buffer and double counter) is drawn by
 layout/counter_core.tcl, a Magic script that places the kit's device
 generators, and make layout writes build/layout/counter_core.gds. The cell
-is 56.40 x 53.97 um, which signoff reports as 3061 um2. The gated latch is
-drawn once, as a single row of 28 device columns, and placed eight times in
-four rows, bit 1 at the bottom next to the buffer and bit 4 at the top. In
-each row the A latch sits on the left and the B latch, mirrored, on the
-right, about the vertical axis through the buffer, so that both enables see
-the same wire. Bit 2's row also holds the skewed enable buffers of that
-bit. Within the latch, q and qb run three tracks apart, and the enable runs
-beside setb rather than db, which moves while the enable falls. The cross
-connections of the double counter run on short metal-2 tracks, and every
-port is labelled on metal in the top cell.
+is 34.52 x 40.55 um over its n-well, which signoff reports as 1399.8 um2;
+its rails and supply straps end at 40.25 um, the height that make layout
+prints.
+
+The buffer sits on the core's vertical axis at the bottom, and the latches
+stand above it in four rows, bit 1 lowest and bit 4 at the top. In each
+row counter B's latch lies right of the axis and counter A's, its mirror
+image, left of it, so that both enables see the same wire. Bit 2's skewed
+enable buffers stand between its latches and the axis. The gated latch is
+drawn once, 10.97 x 8.11 um, with an NMOS band at the bottom and a PMOS
+band at the top, each of multi-finger generator chains on the 0.51 um
+finger pitch, so that a stack or a row of parallel fingers shares its
+inner contacts. Its gates are strapped in poly to six metal-1 channel rows
+between the bands, and its contacts reach those rows on metal-2 risers.
+setb and resetb take the top row, beside the PMOS gates they drive, the
+enable the bottom row, nearest the buffer, and q and qb run two rows apart
+because they swing in opposite directions. Each latch row runs on metal 1
+into a gap on the axis, where four metal-2 columns 0.51 um apart carry the
+bit's outputs, the cross connections of the double counter and the next
+bit's enables; B's d input crosses to qa's column on metal 3. The buffer's
+outputs climb on metal 2 to the bit-1 enables. The output ports are
+labelled on their metal-2 columns, phip and phin on metal 1 at the buffer,
+and vdd and vss on the metal-2 straps at the core's sides.
 
 .. image:: figures/layout.png
 
-The figure is made by doc/figures/layout.py (make layout-figure). The
-sign-off of the core alone (signoff/counter_core.toml, SIGNOFF PASS in the
-run of section 5) passes the kit's KLayout DRC deck with no error, matches
-the schematic in LVS, and extracts capacitance only. Its one row, the count
-bench, drives the core from power-up at the ring's highest frequency at each
-corner through two inverters sized like a ring stage and finds no reading
-off the count over 32 periods. Its planted fault leaves out the via of one
-bit-1 enable, which LVS catches.
+The figure is made by doc/figures/layout.py (make layout-figure) from this
+core. The sign-off of the core alone (signoff/counter_core.toml) runs the
+kit's KLayout DRC deck, LVS against spice/counter_core.sp, an extraction of
+capacitance only, and one row, core_count: the count bench drives the core
+from power-up at the ring's highest frequency at each corner through two
+inverters sized like a ring stage and counts the readings off the count
+over 32 periods. Its planted fault leaves out the via of one bit-1 enable,
+which LVS must catch. On this core, `signoff run signoff/counter_core.toml
+--only drc,lvs,pex` of 2026-12-23 (commit 34ef0c2) found no DRC
+violation, matched 190 devices and 20 ports in LVS and extracted 188.1 fF
+of wiring; it ran neither the count bench nor the planted fault. The
+counter figures of section 5 and the SIGNOFF PASS of its run were made on
+the first drawn core, 56.40 x 53.97 um with each latch in a single row of
+28 device columns, which this core replaced (doc/failures.rst, failure
+28).
 
-The wiring capacitance of the extraction (`signoff extract
-signoff/counter_core.toml counter_core`, 2026-12-22), each net's total to
-every other net and the rails, is listed below.
+The wiring capacitance of the extraction of this core (`signoff extract
+signoff/counter_core.toml counter_core`, 2026-12-23, commit 34ef0c2), each
+net's total to every other net and the rails, is listed below.
 
 ====================================  ===============
 Net                                   Wiring
 ====================================  ===============
-php, phn (enables of bit 1)           7.5, 7.2 fF
-ena2, enb2 (skewed enables of bit 2)  5.6, 5.6 fF
-qa1, qab1, qb1, qbb1                  9.3, 9.4, 10.0, 12.7 fF
-qa2, qab2, qb2, qbb2                  10.3, 10.9, 14.6, 17.5 fF
-qa3, qab3, qb3, qbb3                  9.3, 9.4, 13.6, 16.3 fF
-qa4, qab4, qb4, qbb4                  9.5, 9.2, 8.2, 10.6 fF
-phip, phin (from phase 7)             2.1, 1.7 fF
-all wiring (40.8 fF of it vdd-vss)    244.2 fF
+php, phn (enables of bit 1)           5.8, 6.0 fF
+ena2, enb2 (skewed enables of bit 2)  4.6, 4.6 fF
+qa1, qab1, qb1, qbb1                  8.7, 5.9, 7.9, 10.3 fF
+qa2, qab2, qb2, qbb2                  10.3, 7.4, 12.4, 14.7 fF
+qa3, qab3, qb3, qbb3                  8.7, 5.9, 10.7, 13.2 fF
+qa4, qab4, qb4, qbb4                  8.7, 5.8, 6.2, 8.7 fF
+phip, phin (from n7 and p7)           1.1, 1.2 fF
+all wiring (27.5 fF of it vdd-vss)    188.1 fF
 ====================================  ===============
 
 9 Benches, settings and CPU time
@@ -563,7 +627,7 @@ sampling rate      1.39 GHz                125 MHz: 2 MHz of bandwidth needs far
 resistor type      ideal values            rppd, 260 ohm/sq, +-10% corners that move
                                            with the MOS corners, so the network is
                                            laid out for the spread, not for one point
-latch sizing       minimum (100/30 nm)     widths of 0.15 to 2.4 um: at ss, 1.08 V an
+latch sizing       minimum (100/30 nm)     widths of 0.15 to 3.6 um: at ss, 1.08 V an
                                            FO4 delay is near 100 ps, so the output
                                            gates are sized against their load to meet
                                            the bit-1 settling budget
@@ -602,9 +666,9 @@ known and left as they are.
 - The readout's hold slack is 63 ps, on the rst_n input path, with the
   inputs timed from the clock port rather than from the registers' clock
   arrival.
-- Extraction adds about 0.10 T to bit 1's settling, against the plan's
-  0.07 T. A latch drawn in a shorter row than its 28 columns would win
-  some of it back.
+- On the first drawn core, extraction added about 0.10 T to bit 1's
+  settling (section 5), against the plan's 0.07 T. The core of section 8
+  replaced it; its settling figures are not tabled in this datasheet.
 - The mc bench takes about 34 CPU-minutes, 4 over its budget.
 - The model bench was not run at the crossing corners, and no model row
   is kept there.

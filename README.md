@@ -13,7 +13,7 @@ pseudo-differentially make the converter.
 ```
  vin --500R--+                          +--> sense bank (8 phases) ----------+
              |  tune_net       ring8    |                                   |
-             +--[Rconn]--vtune--[8 x delay_cell]--phase 0--> cc_buffer      v
+             +--[Rconn]--vtune--[8 x delay_cell]--phase 7--> cc_buffer      v
                           |                              |   counter4      readout.sv
                         [Rgnd]                           |   (A rises,     (decode, mux chain,
                           |                              |    B falls)     16C+F, difference)
@@ -48,7 +48,7 @@ empty.
 | fvco_wrap, f at -0.1 V (project row) | 1.85 GHz | 1.711 GHz | fast_cold | met |
 | core_count, drawn core's count from power-up (counter_core) | 0 | 0 errors | every corner | met, extracted |
 | model_agreement, model against transistors at three DC inputs | 2% | 1.294% | slow_cold | met, model |
-| model_sndr, pair with third-order correction, -1 dBFS, 2 MHz | 62 dB | 71.20 dB | slow_cold | met, model |
+| model_sndr, pair with third-order correction fitted at each corner, -1 dBFS, 2 MHz | 62 dB | 71.20 dB | slow_cold | met, model |
 | model_sndr_stretch | 68 dB | 71.20 dB | slow_cold | met (stretch), model |
 | logic_bench, failures of the readout around the model | 0 | 0 failures | Icarus | met |
 | logic_reset, output bits unknown after reset | 0 | 0 bits | Icarus | met |

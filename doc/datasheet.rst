@@ -461,8 +461,11 @@ over 32 periods. Its planted fault leaves out the via of one bit-1 enable,
 which LVS must catch. On this core, `signoff run signoff/counter_core.toml
 --only drc,lvs,pex` of 2026-12-23 (commit 34ef0c2) found no DRC
 violation, matched 190 devices and 20 ports in LVS and extracted 188.1 fF
-of wiring; it ran neither the count bench nor the planted fault. The
-counter figures of section 5 and the SIGNOFF PASS of its run were made on
+of wiring. The whole sign-off of this core in a clean-clone `make test` of
+commit 78075ac (.ci/run, 2026-12-23) ended SIGNOFF PASS with the same
+figures, core_count 0 at all four corners, and the planted fault caught by
+LVS (php and phn unmatched). The counter figures of section 5 and the
+SIGNOFF PASS of its run were made on
 the first drawn core, 56.40 x 53.97 um with each latch in a single row of
 28 device columns, which this core replaced (doc/failures.rst, failure
 28).

@@ -458,17 +458,14 @@ capacitance only, and one row, core_count: the count bench drives the core
 from power-up at the ring's highest frequency at each corner through two
 inverters sized like a ring stage and counts the readings off the count
 over 32 periods. Its planted fault leaves out the via of one bit-1 enable,
-which LVS must catch. On this core, `signoff run signoff/counter_core.toml
---only drc,lvs,pex` of 2026-12-23 (commit 34ef0c2) found no DRC
-violation, matched 190 devices and 20 ports in LVS and extracted 188.1 fF
-of wiring. The whole sign-off of this core in a clean-clone `make test` of
-commit 78075ac (.ci/run, 2026-12-23) ended SIGNOFF PASS with the same
-figures, core_count 0 at all four corners, and the planted fault caught by
-LVS (php and phn unmatched). The counter figures of section 5 and the
-SIGNOFF PASS of its run were made on
-the first drawn core, 56.40 x 53.97 um with each latch in a single row of
-28 device columns, which this core replaced (doc/failures.rst, failure
-28).
+which LVS must catch. In the clean-clone `make test` of commit 78075ac
+(.ci/run, 2026-12-23) this sign-off ended SIGNOFF PASS: no DRC violation,
+190 devices and 20 ports matched in LVS, 188.1 fF of wiring, core_count 0
+at all four corners, and the planted fault caught by LVS (php and phn
+unmatched). The counter figures of section 5 and the SIGNOFF PASS of its
+run were made on the first drawn core, 56.40 x 53.97 um with each latch in
+a single row of 28 device columns, which this core replaced
+(doc/failures.rst, failure 28).
 
 The wiring capacitance of the extraction of this core (`signoff extract
 signoff/counter_core.toml counter_core`, 2026-12-23, commit 34ef0c2), each
@@ -684,3 +681,11 @@ known and left as they are.
   is not met with margin. The planted faults,
   which signoff runs after the rows, take 9 to 12 minutes of it.
 - No run was made on a 2-core machine.
+- The clean-clone .ci/run of commit 78075ac (2026-12-23, 8 cores), with
+  model_sndr judged at all four corners, took 55.0 minutes and 325
+  CPU-minutes (user plus system, /usr/bin/time), of which make test took
+  3293 s of wall time. One `signoff sim signoff/phedgecount.toml tune
+  --corner tt -j 1` on the same machine the same day took 76.4 CPU-s, so
+  the run is about 255 tune runs against the plan's budget of 130
+  (phedgecount architecture, section 9). On a 2-core machine it would take
+  about 160 minutes, over CI's 120.

@@ -2,6 +2,7 @@
 # model_bench.tcl   Deck runs and logged figures of the model benches
 # =============================================================================
 
+package require fileutil
 source [file join [file dirname [info script]] model_measure.tcl]
 
 set root    [pwd]
@@ -12,11 +13,14 @@ set header  $env(SIGNOFF_HEADER)
 set netlist $env(SIGNOFF_NETLIST)
 
 # A deck is the corner's header and cells, any parameters, and a body from
-# benches/. A run that ngspice fails or flags stops the bench.
+# benches/. A run that ngspice fails or flags stops the bench. ngspice
+# lowers the case of a .model line, its strings too, so $ROOT becomes the
+# project's root relative to the folder that ngspice runs in, which keeps
+# a d_cosim path whole under a root whose name has capitals.
 proc simulate {name body {parameters {}}} {
     global root folder corner header netlist
     set channel [open [file join $root $body]]
-    set text [string map [list {$ROOT} $root] [read $channel]]
+    set text [string map [list {$ROOT} [fileutil::relative [pwd] $root]] [read $channel]]
     close $channel
     set deck [file join $folder $name.sp]
     set channel [open $deck w]
@@ -38,7 +42,8 @@ proc simulate {name body {parameters {}}} {
     set channel [open $log]
     set text [read $channel]
     close $channel
-    foreach pattern {{^\s*(Error|ERROR|Fatal)\b} {Timestep too small} {simulation\(s\) aborted} {no such command}} {
+    foreach pattern {{^\s*(Error|ERROR|Fatal)\b} {Timestep too small} {simulation\(s\) aborted} {no such command}
+                     {Unable to open input file} {mismatched XSPICE/co-simulator}} {
         if {[regexp -line -- $pattern $text line]} {
             puts "ngspice on $name: $line"
             exit 1

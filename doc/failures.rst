@@ -426,3 +426,20 @@ unless the file carries a magscale line; the old script worked only
 because all its device files carried one, and the reader now honours it.
 Unrouted inner contacts of 0.35 um fingers were under the metal-1 minimum
 area, so every contact strip is grown to 0.36 um.
+
+31. Model bench lost its readout in a clone whose path has capitals
+-------------------------------------------------------------------
+
+A clean-clone .ci/run in a folder made by mktemp (/tmp/tmp.x6Rf9UaBS0)
+failed model_agreement at every corner with "code at 28.1 ns is not
+valid", and so the amp_input_pair fault could catch nothing. The same
+commit's tests had passed in /tmp/ci. The model bench writes its own
+decks and put the absolute root into the d_cosim path, and ngspice lowers
+the case of a .model line, strings included, so vvp could not open
+/tmp/tmp.x6rf9uabs0/main/build/cosim/readout_cosim. ngspice then ran the
+readout with no ports and only a warning, and valid never rose. The decks
+that signoff writes were unaffected, since signoff gives d_cosim a copy in
+the run folder. Fix: the model benches give $ROOT relative to the folder
+that ngspice runs in (benches/model_bench.tcl), and a log that says
+"Unable to open input file" or "mismatched XSPICE/co-simulator" stops
+the bench.
